@@ -1,0 +1,16 @@
+* kick: pulse response at every trim code, read at X and RFOUT
+.include benches/parts/lna_testbench.spice
+.include benches/parts/drive_kick.spice
+
+.control
+save v(xdut.x) v(rfout)
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  tran 5p 25n 0 10p
+  wrdata kick_{$&code}.data v(xdut.x) v(rfout)
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* ==========================================================================
+* lna_ai.spice    Gyrator active inductor loading node X
+* ==========================================================================
+
+.subckt lna_ai VDD VSS X VBPL
+
+* loss PMOS, triode, gate on the trim rail
+* Same 4u/0.2u finger as the VBPL diode, so the loss follows the DAC current.
+XMLA   X     VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=72 l=0.2 nf=18
++ ad=10.44 as=11.6 pd=77.22 ps=85.8
+XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=72 l=0.2 nf=18
++ ad=10.44 as=11.6 pd=77.22 ps=85.8
+
+* fixed loss share
+* The triode conductance grows faster with the DAC current than gm does,
+* so a poly share in parallel keeps G/gm near flat over the code range.
+XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2 l=1.7
+XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2 l=1.7
+
+* cross pair, negative conductance at X and XB
+XMXA   X     GXA   SA    VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMXB   XB    GXB   SB    VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
+
+* sense pair, cancels the source conductance and sinks the tail current
+XMSA   SA    GSA   VSS   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMSB   SB    GSB   VSS   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
+
+* coupling, 1.8 pF, bottom plate on the driving node
+XCXA   GXA   XB          sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCXB   GXB   X           sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSA   GSA   SB          sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSB   GSB   SA          sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate bias, 23 kohm
+XRXA   GXA   VDD   VSS   sky130_fd_pr__res_high_po w=0.35 l=22
+XRXB   GXB   VDD   VSS   sky130_fd_pr__res_high_po w=0.35 l=22
+XRSA   GSA   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
+XRSB   GSB   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
+
+* gyrator node capacitance
+XCSN   SA    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCSP   SB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* port capacitance
+XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* tail mirror, 6 times the DAC current per side
+XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.ends lna_ai

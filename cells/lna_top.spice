@@ -1,0 +1,23 @@
+* ==========================================================================
+* lna_top.spice    2.44 GHz inductorless LNA, top level
+* ==========================================================================
+
+.subckt lna_top VDD VSS RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+
+* blocks
+XBIAS  VDD VSS IBIAS VBN VBP                       lna_bias
+XIN    VDD VSS RFIN  STAGE1 VBN VBP                lna_input
+XGAIN  VDD VSS STAGE1 X VBN VBP                    lna_gain
+XAI    VDD VSS X VBPL                              lna_ai
+XDAC   VDD VSS VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL  lna_dac
+XBUF   VDD VSS X RFOUT VBN                         lna_buffer
+
+* estimated wire loads
+* Routes of 50 to 150 um on metal 2 to 4 at about 0.1 fF/um, with the
+* MIM bottom plates of the couplings on the stage side.
+CWIN   RFIN   VSS  15f
+CWS1   STAGE1 VSS  15f
+CWX    X      VSS  20f
+CWOUT  RFOUT  VSS  20f
+
+.ends lna_top

@@ -1,0 +1,76 @@
+=================================
+LNA design notes: faults and fixes
+=================================
+
+Each note gives a design fault met while the circuits and benches were
+built, its cause and the fix. Figures come from schematic simulations.
+
+1. Circuits
+===========
+
+1.1 Input stage noise above its share
+-------------------------------------
+The input stage alone reads 4.16 dB at tt against the 3.5 dB planned for it
+(block bench, 50 ohm at 290 K). The NMOS drain-noise factor is near 1.6 at
+L = 0.15 um in the kit's models, and the pad makes the source look
+capacitive to the stage. A wider NMOS, a larger PMOS coupling capacitor and
+a longer PMOS all stayed between 3.9 and 4.1 dB at 3.5 mA. The fault is
+open: it leaves the stretch row nf_typical at risk and little margin on nf
+at ff_hot.
+
+1.2 PMOS replica bias of the input stage drifted over corners
+-------------------------------------------------------------
+A diode-connected PMOS replica gave the current-reuse PMOS 2.83 to 4.66 mA
+across corners, because its VSD differs from the amplifier's by up to
+0.4 V. The gate is now driven by a servo that compares a 1/30 copy of the
+NMOS stack, whose gate sits on OUT, with nine VBN units.
+
+1.3 Input match missed at ff, 85 C
+----------------------------------
+With RF at 485 ohm S11 reached -6.9 dB at ff and 85 C, where the input turns
+capacitive. RF was lowered to 430 ohm, which cost about 0.15 dB of noise
+figure at tt.
+
+1.4 Servo cascode short of headroom when cold
+---------------------------------------------
+The servo copy's cascode kept only 30 to 40 mV above VDSAT at 1.7 V and
+-20 C. Its PMOS load was run at lower density and VCAS lowered by
+shortening its resistor from 18 to 14 um.
+
+1.5 Current sinks of one wide finger ran high
+---------------------------------------------
+A sink drawn as one wide finger at the bias length drew 206 uA instead of
+170 uA. Every current source is now built from the bias cell's unit fingers
+(2u/0.5u NMOS, 4u/0.5u PMOS).
+
+1.6 Narrow replica diode of the gain stage
+------------------------------------------
+The gain stage's first replica diode, 0.42 um wide, sat at a Vgs of 0.95 V
+because of the narrow-width threshold shift, so the amplifier drew 1.46 mA
+instead of 1.2 mA. The replica is now one 2u/0.15u finger of the
+amplifier's own geometry at a 1:12 ratio.
+
+2. Benches
+==========
+
+2.1 Tone stepped over after power-up
+------------------------------------
+The powerup transient needs a coarse step limit for microseconds of
+settling, and ngspice's error control then left a single point in the
+window of the 2.44 GHz tone. The tone is now a PWL burst with 24 corners a
+period, each a breakpoint, and the gain is referred to its fundamental,
+which is the sine's amplitude times sinc(1/24) squared.
+
+2.2 Trim point temperature lost on reset
+----------------------------------------
+ngspice's reset restores the deck's .temp, so an option temp set before it
+is dropped. The testbench sets the temperature after every reset.
+
+2.3 Bias reference stuck at 1 uA when cold
+------------------------------------------
+At ss, 1.7 V and -20 C the constant-gm reference settled at 1 uA. Its
+start-up device tied B to A, and with both near 0.6 V it held the loop in
+that state while staying on. The start-up device now pulls B to ground and
+its sense NMOS is twice as wide. The reference then starts from a supply
+ramp and from .op at every corner, supply and temperature, giving 14.5 to
+28.6 uA (a ramp and .op of the reference with lna_bias, 30 points).

@@ -1,0 +1,125 @@
+# ==========================================================================
+# testbench.py    LNA testbench session with the production trim search
+# ==========================================================================
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import rf, trim
+
+CODES = range(32)
+TARGET_HZ = 2.44e9
+TRIM_SWEEP = (1.2e9, 3.8e9, 131)
+
+
+class BenchError(RuntimeError):
+    """The bench could not be set up or a figure could not be measured."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value in (None, ""):
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def number(name):
+    text = environment(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not a number") from None
+
+
+def netlist(header, cells, parts, root=".", extra=()):
+    """The whole deck: models and corner, the cells, then the bench parts."""
+    lines = ["* LNA testbench", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}"]
+    for part in parts:
+        path = Path(root, part)
+        if not path.is_file():
+            raise BenchError(f"bench part {path} is missing")
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                included = Path(root, words[1].strip("\"'"))
+                if not included.is_file():
+                    raise BenchError(f"{path} includes {included}, which is missing")
+                line = f".include {included.resolve()}"
+            lines.append(line)
+    lines.extend(extra)
+    lines.append(".end")
+    return "\n".join(lines)
+
+
+class Testbench:
+    __test__ = False
+
+    """One ngspice start holding the whole LNA in lna_testbench.spice."""
+
+    def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp):
+        self.simulator = simulator
+        self.vdd, self.temp = vdd, temp
+        self.trim_vdd, self.trim_temp = trim_vdd, trim_temp
+        self.code = None
+
+    @classmethod
+    def from_environment(cls, simulator, parts, extra=()):
+        text = netlist(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), parts, extra=extra)
+        simulator.load(text)
+        return cls(simulator, number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
+                   number("SIGNOFF_TRIM_VDD"), number("SIGNOFF_TRIM_TEMP"))
+
+    # ----------------------------------------------------------------------
+    # operating point
+    # ----------------------------------------------------------------------
+    def set_point(self, vdd, temp, code, **parameters):
+        """reset brings back the deck's .temp, so the temperature goes last."""
+        if code not in CODES:
+            raise BenchError(f"trim code {code} is outside 0 to 31")
+        run = self.simulator.command
+        run(f"alterparam vdd={vdd:g}")
+        run(f"alterparam code={code:d}")
+        for name, value in parameters.items():
+            run(f"alterparam {name}={value:g}")
+        run("reset")
+        run(f"option temp={temp:g}")
+        self.code = code
+
+    def at_trim_point(self, code, **parameters):
+        self.set_point(self.trim_vdd, self.trim_temp, code, **parameters)
+
+    def at_corner(self, code, **parameters):
+        self.set_point(self.vdd, self.temp, code, **parameters)
+
+    # ----------------------------------------------------------------------
+    # analyses
+    # ----------------------------------------------------------------------
+    def sparameters(self, start, stop, points, linear=True):
+        sweep = "lin" if linear else "dec"
+        self.simulator.command(f"sp {sweep} {points:d} {start:g} {stop:g}")
+        frequency = np.real(self.simulator.vector("frequency"))
+        names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+        return frequency, {name: self.simulator.vector(name) for name in names}
+
+    def s21_peak(self, start, stop, points):
+        frequency, s = self.sparameters(start, stop, points)
+        return rf.peak(frequency, s["s_2_1"])
+
+    def trim(self, target=TARGET_HZ, sweep=TRIM_SWEEP):
+        """Production trim: every code at the trim point, nearest peak wins."""
+        peaks, edges = {}, set()
+        for code in CODES:
+            self.at_trim_point(code)
+            found = self.s21_peak(*sweep)
+            peaks[code] = found.frequency
+            if found.at_edge:
+                edges.add(code)
+        chosen = trim.choose_code(peaks, target)
+
+        # An edge peak is only a bound, so it must never be the one chosen.
+        if chosen in edges:
+            raise BenchError(f"code {chosen} was chosen, but its S21 peak lies at the sweep's edge "
+                             f"({peaks[chosen] / 1e9:.3f} GHz)")
+        return chosen, peaks

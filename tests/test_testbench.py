@@ -1,0 +1,119 @@
+# ==========================================================================
+# test_testbench.py    Trim search and testbench assembly
+# ==========================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from lna_measure.testbench import BenchError, Testbench, netlist
+
+# ngspice netlist whose resonance is known for every code
+RESONATOR = """* tuned two-port
+.param code=0 vdd=1.8
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+R1 p1 x 1k
+L1 x 0 1n
+C1 x 0 {{4p/(1+code*{step})}}
+R2 x 0 300
+R3 x p2 1k
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+.end
+"""
+
+
+def resonance(code, step):
+    return 1 / (2 * math.pi * math.sqrt(1e-9 * 4e-12 / (1 + code * step)))
+
+
+class FakeSimulator:
+    """Answers sp with a Lorentzian S21 peak placed by the last code."""
+
+    def __init__(self, peak_of_code):
+        self.peak_of_code, self.code, self.commands, self.frequency = peak_of_code, None, [], None
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alterparam code="):
+            self.code = int(text.split("=")[1])
+        if text.startswith("sp "):
+            _, _, points, start, stop = text.split()
+            self.frequency = np.linspace(float(start), float(stop), int(points))
+
+    def vector(self, name):
+        if name == "frequency":
+            return self.frequency.astype(complex)
+        centre = self.peak_of_code(self.code)
+        return 1 / (1 + 1j * 3 * (self.frequency / centre - centre / self.frequency))
+
+
+def bench(simulator):
+    return Testbench(simulator, vdd=1.7, temp=85, trim_vdd=1.8, trim_temp=27)
+
+
+# known answers
+def test_trim_on_real_resonator(simulator):
+    step = 0.05
+    simulator.load(RESONATOR.format(step=step))
+    code, peaks = bench(simulator).trim(sweep=(1.5e9, 4.5e9, 301))
+    expected = min(range(32), key=lambda c: abs(resonance(c, step) - 2.44e9))
+    assert code == expected
+    assert peaks[code] == pytest.approx(resonance(code, step), rel=2e-3)
+
+
+def test_trim_picks_nearest_code():
+    fake = FakeSimulator(lambda code: 1.9e9 + 30e6 * code)
+    code, _ = bench(fake).trim()
+    assert code == 18
+
+
+# order of the commands at a point
+def test_temperature_follows_reset():
+    fake = FakeSimulator(lambda code: 2.44e9)
+    bench(fake).at_corner(5)
+    assert fake.commands == ["alterparam vdd=1.7", "alterparam code=5", "reset", "option temp=85"]
+
+
+def test_trim_runs_at_trim_point():
+    fake = FakeSimulator(lambda code: 2.44e9)
+    bench(fake).trim()
+    assert "alterparam vdd=1.8" in fake.commands and "option temp=27" in fake.commands
+    assert "alterparam vdd=1.7" not in fake.commands and "option temp=85" not in fake.commands
+
+
+# unequal neighbours in both orders, and edges
+@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.47e9, 3), (2.47e9, 2.43e9, 4)])
+def test_trim_neighbours_both_orders(low, high, expected):
+    table = {3: low, 4: high}
+    fake = FakeSimulator(lambda code: table.get(code, 1.5e9 if code < 3 else 3.4e9))
+    assert bench(fake).trim()[0] == expected
+
+
+def test_edge_peak_is_never_chosen():
+    fake = FakeSimulator(lambda code: 5e9)
+    with pytest.raises(BenchError, match="edge"):
+        bench(fake).trim()
+
+
+def test_code_out_of_range():
+    with pytest.raises(BenchError, match="outside"):
+        bench(FakeSimulator(lambda code: 2.44e9)).at_corner(32)
+
+
+# assembly
+def test_missing_part_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["nothing.spice"], root=tmp_path)
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "part.spice").write_text(".include gone.spice\n")
+    with pytest.raises(BenchError, match="gone.spice"):
+        netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
+
+
+def test_environment_is_required(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
+        Testbench.from_environment(FakeSimulator(lambda code: 2.44e9), [])
