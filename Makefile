@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit signoff pending clean
+.PHONY: sparam test unit signoff pending crossings plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -29,3 +29,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# passives crossed against transistors, outside CI
+crossings:
+	signoff sim benches/crossings.toml sparam --corner ss_low_rc
+	signoff sim benches/crossings.toml sparam --corner ff_high_rc
+
+# datasheet plots from the last whole sign-off run
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_results.py build/signoff/lna/spec/sparam

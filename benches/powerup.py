@@ -26,7 +26,9 @@ def main():
     # -40 dBm available, as PWL corners so the step limit can stay coarse
     corners, fundamental = pwl_tone(TONE_AMP, TARGET_HZ, TONE_START, TONE_PERIODS)
     port = f"V1 P1 0 dc 0 ac 1 pwl({pwl_text(corners)}) portnum 1 z0 50"
-    bench = Testbench.from_environment(Simulator(), PARTS, extra=[port])
+    # cross pair of the active inductor starts unbalanced
+    unbalance = ".ic v(xdut.xai.gxa)=0.6 v(xdut.xai.gxb)=0 v(xdut.x)=0.3 v(xdut.xai.xb)=0"
+    bench = Testbench.from_environment(Simulator(), PARTS, extra=[port, unbalance])
     simulator = bench.simulator
     tone_stop = corners[-1][0]
 

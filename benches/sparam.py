@@ -2,7 +2,9 @@
 # sparam.py    Trim, S-parameters, noise figure and held-code ringdown
 # ==========================================================================
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,12 +23,18 @@ def main():
 
     # production trim at the trim point
     code, peaks = bench.trim()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    with open(folder / "trim_peaks.csv", "w") as table:
+        table.write("code,peak_hz\n")
+        table.writelines(f"{number},{peaks[number]:.6e}\n" for number in sorted(peaks))
     print(f"trim_code = {code}")
     print(f"peak_offset_mhz = {abs(peaks[code] - TARGET_HZ) / 1e6:.3f}")
 
     # small signal at the corner with the held code
     bench.at_corner(code)
     frequency, s = bench.sparameters(0.1e9, 10e9, 199)
+    simulator.command("let Rbase = 50")
+    simulator.command(f"wrs2p {folder / 'sparam.s2p'}")
     print(f"s21_db = {rf.db(rf.value_at(frequency, s['s_2_1'], TARGET_HZ)):.3f}")
     print(f"s11_db = {rf.db(rf.value_at(frequency, s['s_1_1'], TARGET_HZ)):.3f}")
 

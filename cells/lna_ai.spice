@@ -6,30 +6,35 @@
 
 * loss PMOS, triode, gate on the trim rail
 * Same 4u/0.2u finger as the VBPL diode, so the loss follows the DAC current.
-XMLA   X     VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=72 l=0.2 nf=18
-+ ad=10.44 as=11.6 pd=77.22 ps=85.8
-XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=72 l=0.2 nf=18
-+ ad=10.44 as=11.6 pd=77.22 ps=85.8
+XMLA   X     VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
++ ad=11.6 as=12.76 pd=85.8 ps=94.38
+XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
++ ad=11.6 as=12.76 pd=85.8 ps=94.38
 
-* fixed loss share
+* fixed loss share, 430 ohm
 * The triode conductance grows faster with the DAC current than gm does,
 * so a poly share in parallel keeps G/gm near flat over the code range.
-XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2 l=1.7
-XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2 l=1.7
+* The two together are sized for G/gm of 1.2 at code 0 at fs, 1.9 V, -20 C.
+XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=4 l=4
+XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=4 l=4
 
 * cross pair, negative conductance at X and XB
+* L of 0.5 um keeps gm close to square law, so the trim span stays wide.
 XMXA   X     GXA   SA    VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMXB   XB    GXB   SB    VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * sense pair, cancels the source conductance and sinks the tail current
+* Equal to the cross pair, so the source nodes are left as the gyrator
+* capacitance. 36 um gives Vov of 0.14 V at ss, -20 C, code 0.
 XMSA   SA    GSA   VSS   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSB   SB    GSB   VSS   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * coupling, 1.8 pF, bottom plate on the driving node
+* Large against the 0.1 pF gate, so the divider costs little gm.
 XCXA   GXA   XB          sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCXB   GXB   X           sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCSA   GSA   SB          sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -41,18 +46,18 @@ XRXB   GXB   VDD   VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSA   GSA   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSB   GSB   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 
-* gyrator node capacitance
+* gyrator node capacitance, with the pair parasitics about 0.2 pF
 XCSN   SA    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCSP   SB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* port capacitance
-XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* port capacitance, sets the resonance with the gyrator inductance
+XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
-* tail mirror, 6 times the DAC current per side
+* tail mirror, 5.7 times the DAC current per side
 XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 nf=1
++ ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 .ends lna_ai

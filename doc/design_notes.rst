@@ -50,6 +50,60 @@ because of the narrow-width threshold shift, so the amplifier drew 1.46 mA
 instead of 1.2 mA. The replica is now one 2u/0.15u finger of the
 amplifier's own geometry at a 1:12 ratio.
 
+1.7 Active inductor with side-by-side pairs had no Q
+----------------------------------------------------
+With the sense and cross pairs side by side and a triode PMOS on each inner
+node, Q stayed at 0.5 or less, because a triode load near 0.1 V of VSD has a
+conductance close to gm. The cross pair now sits over the sense pair, whose
+gates are cross-coupled from the source nodes. Those nodes carry no DC load
+and hold the gyrator capacitance.
+
+1.8 Loss conductance rose faster than gm with the code
+------------------------------------------------------
+The triode loss grew about as I^0.7 and the pairs' gm as I^0.42, so G/gm
+went from 1.15 to 1.42 over the codes. The loss PMOS use L = 0.2 um, like
+the VBPL diode (at L = 0.15 um the two differ by about 0.12 V of threshold),
+and a fixed res_high_po share of 430 ohm in parallel holds G/gm near flat.
+
+1.9 VBPL too low for the DAC cascode when cold
+----------------------------------------------
+A 4 um VBPL diode left VBPL at 0.25 V at ss, -20 C and code 31, which cut
+off the DAC cascode. The diode is 8 um wide.
+
+1.10 DAC unit current and cascode margin
+----------------------------------------
+A 0.6 um unit source gave 2.44 uA instead of 3 uA (narrow-width effect), so
+it is 0.72 um wide. The cascode bias first left the unit source 4 mV above
+VDSAT. The bias diode is 1.6 um long, which sets VCAS near 1.01 V and
+leaves about 80 mV.
+
+1.11 Noise figure 6.15 dB with the planned gain split
+-----------------------------------------------------
+With 1.2 mA in lna_gain the chain read 6.15 dB at tt and up to 6.8 dB at
+85 C (sparam). The active inductor gave 37 % of the output noise, because
+X is only about 120 ohm and the gain stage added 2 dB ahead of it. lna_gain
+now runs 2.4 mA with a 390 ohm load, which gives 4.97 dB at tt and leaves
+the stage's own share at 7 %.
+
+1.12 Trim range too narrow for the res and cap corners
+------------------------------------------------------
+With (24 + code) units the S21 peak moved from 1.95 to 2.58 GHz at tt, a
+ratio of 1.32, because it follows about the 0.34 power of the current and
+the loaded Q is near 1. At ss_cold, where the reference's res_high_po is
+14 % high and the MIMs 11.5 % high, code 31 reached only 2.24 GHz and the
+peak missed 2.44 GHz by 199 MHz. The DAC now steps two units a code,
+(24 + 2 code) units, and the AI tail mirror was trimmed from 6 to 5.7
+times the DAC current to centre the range. Every corner then trims with
+three codes or more to spare.
+
+1.13 Loaded Q, triode margin and expansion left open
+----------------------------------------------------
+The active inductor's loaded Q is about 1, not 3, because G/gm must stay
+at 1.2 or more at fs and -20 C and is then near 1.4 at tt. The loss PMOS
+keep 0.09 to 0.15 V of Vov - VSD at code 0 against the 0.2 V planned, and
+the gain at X expands by up to 1.85 dB near 113 mV at fs, -20 C. These are
+open faults of the first cut.
+
 2. Benches
 ==========
 

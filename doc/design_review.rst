@@ -93,3 +93,13 @@ and the row or run that covers it.
      - make target ``crossings`` runs sparam at those crossings outside CI
        and records the result.
      - doc/crossings.rst, when recorded
+   * - S3
+     - With 24 base and 31 switched units the S21 peak covered 1.32:1 at
+       tt. At ss_cold, with the reference's resistor and the MIMs at their
+       high corner, code 31 fell 199 MHz short of 2.44 GHz (sparam at
+       every corner).
+     - blocks peak_offset
+     - The DAC steps two units a code, (24 + 2 code) units from 62
+       switched cells, and the AI tail ratio centres the range. The 24
+       base units of R2 are kept.
+     - row peak_offset at every corner, trim_code in the sparam log

@@ -4,8 +4,9 @@
 # ==========================================================================
 """Write the 5-bit current-steering trim DAC as a flat SPICE subcircuit.
 
-The unit cell below is hand-written. The array of 24 base cells, 31 binary
-cells and 9 dummies is typed out here so that no instance carries m=.
+The unit cell below is hand-written. The array of 24 base cells, 62 binary
+cells (two a step of the code) and 14 dummies is typed out here so that no
+instance carries m=.
 """
 
 import argparse
@@ -13,7 +14,8 @@ from pathlib import Path
 
 BASE_UNITS = 24
 BITS = 5
-DUMMIES = 9
+UNITS_PER_STEP = 2
+DUMMIES = 14
 
 BANNER = """\
 * ==========================================================================
@@ -58,8 +60,11 @@ XMIN2  DON   DOFF  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 
 TOP_HEAD = """\
 * --------------------------------------------------------------------------
-* DAC top, (24 + code) units into the VBPL diode
+* DAC top, (24 + 2 code) units into the VBPL diode
 * --------------------------------------------------------------------------
+* Two units a step: the S21 peak follows about the 0.34 power of the
+* current, and one unit a step covered only 1.32:1 against the 1.5:1 that
+* the res and cap corners of the bias reference need.
 .subckt lna_dac VDD VSS VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL
 
 * VBPL diode, the 4u/0.2u finger of the lna_ai loss and mirror devices
@@ -95,8 +100,8 @@ def netlist(cascode_length):
         lines.append(instance(f"UB{index:02d}", "VDD", "VBPL"))
 
     for bit in reversed(range(BITS)):
-        lines.append(f"\n* bit {bit}, {2 ** bit} units\n")
-        for index in range(2 ** bit):
+        lines.append(f"\n* bit {bit}, {UNITS_PER_STEP * 2 ** bit} units\n")
+        for index in range(UNITS_PER_STEP * 2 ** bit):
             lines.append(instance(f"U{bit}{index:02d}", f"TRIM{bit}", "VBPL"))
 
     lines.append("\n* dummies, source gates at VSS\n")

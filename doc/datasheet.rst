@@ -1,0 +1,193 @@
+=====================================================
+medband-ailna: 2.44 GHz inductorless LNA, datasheet
+=====================================================
+
+1. Description
+==============
+
+The LNA amplifies 2.44 GHz at the RFIN pad of a SKY130 die with no spiral
+inductor. A current-reuse inverter with a 430 ohm feedback resistor and a
+cascoded NMOS matches the 1 nH bondwire and the 1.061 pF pad. A common-source
+stage drives node X through a 2 pF MIM. X is loaded by a grounded gyrator
+active inductor: a cross-coupled NMOS pair stacked on an equal sense pair,
+whose gates are cross-coupled from the source nodes, with triode PMOS and
+res_high_po loss resistors at the drains. A 5-bit DAC steers (24 + 2 code)
+units of 3 uA into the PMOS diode that makes VBPL. VBPL is the gate of the
+loss PMOS, and a mirror from it sets the pairs' tail current, so gm and
+loss follow one current and the resonance follows the code. An NMOS source
+follower drives RFOUT through 10 pF.
+
+The trim code is the one whose S21 peak lies nearest 2.44 GHz at 1.8 V and
+27 C, and of two equal codes the lower. It is chosen once for each die and
+then held over supply and temperature.
+
+2. Conditions
+=============
+
+The figures are for the conditions in this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.7 to 1.9 V, 1.8 V typical
+   * - Temperature
+     - -20 to 85 C
+   * - Source and load
+     - 50 ohm, board DC block, 1 nH bondwire with Q of 30 at 2.44 GHz
+   * - Pad
+     - 1.06113 pF, the Liberty view of sky130_fd_io__top_analog_pad, pin pad
+   * - IBIAS
+     - the output of a beta-multiplier reference on res_high_po (its
+       testbench part cgm_reference), 20 uA at tt and 27 C, 14.5 uA at ss,
+       high R, 1.7 V, -20 C, and 28.6 uA at ff, low R, 1.9 V, 85 C
+   * - Process corners
+     - tt; ss with R and C high, -20 C; ff with R and C low, 85 C; sf, 85 C;
+       fs, -20 C (locked in signoff/corners.toml)
+
+3. Performance
+==============
+
+The rows below are the specification's, with the worst value over each row's
+points. They come from ``signoff run signoff/lna.toml`` on these sources,
+simulated from the schematic with estimated wire loads, on 2026-12-24. No
+block is drawn or extracted yet, and the Verilog-A model is not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - S21 at 2.44 GHz, held code
+     - 11 dB min
+     - 14.69 dB
+     - ff_hot, 1.7 V, 85 C
+   * - S21 peak offset at the trim point
+     - 40 MHz max
+     - 18.3 MHz
+     - sf_hot
+   * - Noise figure, 290 K source
+     - 6.5 dB max
+     - 6.05 dB
+     - ff_hot, 1.7 V, 85 C
+   * - Noise figure at tt (stretch)
+     - 5 dB max
+     - 4.97 dB
+     - tt
+   * - S11, held code
+     - -7 dB max
+     - -9.95 dB
+     - ff_hot, 1.7 V, 85 C
+   * - Rollett K, 0.1 to 10 GHz, every code
+     - above 1
+     - 21.7
+     - ss_cold, 1.9 V, -20 C
+   * - Ring ratio, every code
+     - 0.1 max
+     - 0.0005
+     - ss_cold
+   * - Ring ratio, held code
+     - 0.1 max
+     - 0.0004
+     - ss_cold, 1.7 V, 85 C
+   * - Settling after the supply ramp
+     - 5 us max
+     - 1.77 us
+     - ss_cold
+   * - Tone gain after power-up
+     - 11 dB min
+     - 15.69 dB
+     - ff_hot
+   * - Supply power, tt
+     - 34 mW max
+     - 19.5 mW
+     - tt
+   * - Input P1dB, tt
+     - -30 dBm min
+     - -24.8 dBm
+     - tt
+   * - S21 under mismatch, 12 samples
+     - 11 dB min
+     - 16.54 dB
+     - tt, 85 C
+   * - Peak offset under mismatch, 12 samples
+     - 40 MHz max
+     - 13.3 MHz
+     - tt
+   * - Model against transistors
+     - 1 dB max
+     - not built
+     -
+
+The supply power includes the 0.1 mW of the bias reference of the
+testbench. The trim codes chosen at the five corners are 12 (tt), 27
+(ss_cold), 3 (ff_hot), 9 (sf_hot) and 17 (fs_cold).
+
+4. Trim range and response
+==========================
+
+The plot below shows the S21 peak against the code at the trim point. It was
+drawn by scripts/plot_results.py from the trim search of the same run.
+
+.. image:: trim_range.png
+
+The S-parameters at tt with the held code are shown below, from the same run.
+
+.. image:: s_parameters_tt.png
+
+5. Operating point
+==================
+
+The currents at tt, 1.8 V and 27 C are listed in this table. They come from
+an .op of the sparam testbench on the same sources (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Code 0
+     - Code 12
+     - Code 31
+   * - lna_input
+     - 3.28 mA
+     - 3.28 mA
+     - 3.28 mA
+   * - lna_gain
+     - 2.28 mA
+     - 2.28 mA
+     - 2.28 mA
+   * - lna_ai (tails and mirror)
+     - 0.87 mA
+     - 1.65 mA
+     - 2.79 mA
+   * - lna_buffer
+     - 2.99 mA
+     - 2.98 mA
+     - 2.97 mA
+   * - Whole supply, with bias, DAC and reference
+     - 10.09 mA
+     - 10.86 mA
+     - 11.99 mA
+   * - X
+     - 1.734 V
+     - 1.705 V
+     - 1.675 V
+   * - VBPL
+     - 0.743 V
+     - 0.640 V
+     - 0.519 V
+
+6. Known limitations
+====================
+
+The loaded Q of the active inductor is about 1, not the 3 planned, so the S21
+peak is broad. The loss PMOS keep 0.09 to 0.15 V of Vov - VSD at code 0, short
+of the 0.2 V planned, and the gain at X expands by up to 1.85 dB near 113 mV
+peak at fs and -20 C. With ff transistors and high resistors and capacitors,
+a crossing outside the locked corners, S11 is -6.85 dB (doc/crossings.rst).
+lna_gain runs 2.4 mA instead of the 1.2 mA planned, which the noise figure
+needs (doc/design_notes.rst).
