@@ -14,6 +14,7 @@ import argparse
 import numpy as np
 
 BASE_UNITS = 24
+UNITS_PER_STEP = 2
 
 
 def admittance_13(omega, gm, gds, cgs, yl):
@@ -37,7 +38,7 @@ def sweep(args):
     omega = 2 * np.pi * freq
     rows = []
     for code in range(32):
-        scale = ((BASE_UNITS + code) / BASE_UNITS) ** args.exponent
+        scale = ((BASE_UNITS + UNITS_PER_STEP * code) / BASE_UNITS) ** args.exponent
         gm = args.gm * scale
         yl = args.gl * scale + 1j * omega * args.cl
         load = args.gx + 1j * omega * args.cx
