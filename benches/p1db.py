@@ -10,10 +10,29 @@ from lna_measure import compression, transient
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import TARGET_HZ, Testbench
 
-PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/drive_tone.spice"]
-LEVELS_DBM = np.arange(-45.0, -14.0, 2.0)
-RUN_TIME = 20e-9
-WINDOW = 8e-9
+PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/drive_steps.spice"]
+STEPS = 6
+
+# quick sweep, read 20 ns after the tone starts
+SWEEP_DBM = np.arange(-45.0, -14.0, 2.0)
+SWEEP_TIME = 20e-9
+SWEEP_WINDOW = 8e-9
+
+# settled reading, five steps about the quick estimate
+OFFSETS_DB = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+FIRST_PERIODS = 60
+STEP_PERIODS = 488
+READ_PERIODS = 40
+DRIFT_PERIODS = 244
+
+
+def open_circuit_volts(dbm):
+    """Amplitude behind the 50 ohm port for this available power."""
+    return np.sqrt(8 * 50 * 10 ** (np.asarray(dbm) / 10) * 1e-3)
+
+
+def output_dbm(time, rfout, start, stop):
+    return compression.dbm_from_peak_volts(transient.tone_amplitude(time, rfout, TARGET_HZ, start, stop), 50)
 
 
 def main():
@@ -22,20 +41,53 @@ def main():
 
     code, _ = bench.trim()
     print(f"trim_code = {code}")
-
     simulator.command("save v(rfout)")
-    output_dbm = []
-    for level in LEVELS_DBM:
-        # open-circuit amplitude for this available power
-        amplitude = np.sqrt(8 * 50 * 10 ** (level / 10) * 1e-3)
-        bench.at_corner(code, tone_amp=amplitude)
-        simulator.command(f"tran 2p {RUN_TIME:g} 0 4p")
-        time = np.real(simulator.vector("time"))
-        swing = transient.tone_amplitude(time, np.real(simulator.vector("v(rfout)")), TARGET_HZ,
-                                         RUN_TIME - WINDOW, RUN_TIME)
-        output_dbm.append(compression.dbm_from_peak_volts(swing, 50))
 
-    print(f"ip1db_dbm = {compression.input_p1db(LEVELS_DBM, np.array(output_dbm)):.3f}")
+    # quick sweep, one constant tone a run
+    sweep_out = []
+    for level in SWEEP_DBM:
+        amplitude = open_circuit_volts(level)
+        bench.at_corner(code, **{f"step{index}": amplitude for index in range(STEPS)})
+        simulator.command(f"tran 2p {SWEEP_TIME:g} 0 4p")
+        time = np.real(simulator.vector("time"))
+        sweep_out.append(output_dbm(time, np.real(simulator.vector("v(rfout)")),
+                                    SWEEP_TIME - SWEEP_WINDOW, SWEEP_TIME))
+        simulator.command("destroy all")
+    quick = compression.input_p1db(SWEEP_DBM, np.array(sweep_out))
+    print(f"ip1db_20ns_dbm = {quick:.3f}")
+
+    # settled steps about the estimate, in one transient
+    # The PMOS gate feed of the input stage and the bias filters take over
+    # 100 ns to follow a large tone, so each step is held 200 ns.
+    settled_dbm = quick + OFFSETS_DB
+    step_first, step_time = FIRST_PERIODS / TARGET_HZ, STEP_PERIODS / TARGET_HZ
+    drives = open_circuit_volts(np.concatenate(([SWEEP_DBM[0]], settled_dbm)))
+    bench.at_corner(code, step_first=step_first, step_time=step_time,
+                    **{f"step{index}": drive for index, drive in enumerate(drives)})
+    ends = step_first + step_time * np.arange(1, STEPS)
+    simulator.command(f"tran 4p {ends[-1]:g} 0 8p")
+    time = np.real(simulator.vector("time"))
+    rfout = np.real(simulator.vector("v(rfout)"))
+
+    settled_out, drift = [], 0.0
+    read = READ_PERIODS / TARGET_HZ
+    earlier = DRIFT_PERIODS / TARGET_HZ
+    for level, end in zip(settled_dbm, ends):
+        late = output_dbm(time, rfout, end - read, end)
+        early = output_dbm(time, rfout, end - earlier - read, end - earlier)
+        settled_out.append(late)
+        drift = max(drift, abs(late - early))
+        print(f"* {level:7.2f} dBm: gain {late - level:.3f} dB, {late - early:+.3f} dB over the last 100 ns")
+
+    # small-signal reference from the two lowest quick levels
+    pin = np.concatenate((SWEEP_DBM[:2], settled_dbm))
+    pout = np.concatenate((sweep_out[:2], settled_out))
+    settled = compression.input_p1db(pin, pout)
+    if not settled_dbm[0] <= settled <= settled_dbm[-1]:
+        raise RuntimeError(f"the settled 1 dB point {settled:.2f} dBm lies outside the steps "
+                           f"{settled_dbm[0]:.2f} to {settled_dbm[-1]:.2f} dBm")
+    print(f"settle_drift_db = {drift:.4f}")
+    print(f"ip1db_dbm = {settled:.3f}")
     return 0
 
 

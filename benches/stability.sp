@@ -10,6 +10,7 @@ while code < 32
   sp dec 50 0.1e9 10e9
   let Rbase = 50
   wrs2p stability_{$&code}.s2p
+  destroy all
   let code = code + 1
 end
 .endc

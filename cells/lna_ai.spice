@@ -15,8 +15,8 @@ XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
 * The triode conductance grows faster with the DAC current than gm does,
 * so a poly share in parallel keeps G/gm near flat over the code range.
 * The two together are sized for G/gm of 1.2 at code 0 at fs, 1.9 V, -20 C.
-XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=4 l=4
-XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=4 l=4
+XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
 
 * cross pair, negative conductance at X and XB
 * L of 0.5 um keeps gm close to square law, so the trim span stays wide.
@@ -46,13 +46,13 @@ XRXB   GXB   VDD   VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSA   GSA   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSB   GSB   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 
-* gyrator node capacitance, with the pair parasitics about 0.2 pF
-XCSN   SA    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCSP   SB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
 * port capacitance, sets the resonance with the gyrator inductance
-XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* Drawn, each of X, XB, SA and SB carries the metal-3 bottom plate of a
+* coupling MIM (about 17 fF) and its wiring, an estimated 25 fF at X and
+* 22 fF at SA.  The port MIMs are cut by that much and the 18 fF MIMs that
+* stood at SA and SB are left out, so the trim range keeps its centre.
+XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * tail mirror, 5.7 times the DAC current per side
 XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2

@@ -41,3 +41,31 @@ def dbm_from_peak_volts(v, ohms=50.0):
         raise ValueError("peak amplitude must be positive")
     power = 10.0 * np.log10(amplitude ** 2 / (2.0 * ohms) / 1e-3)
     return float(power[0]) if np.ndim(v) == 0 else power
+
+
+def gain_deviation_db(amplitude, gain, up_to):
+    """Largest |gain change| in dB from small signal, up to an amplitude.
+
+    amplitude is the output swing at each step, in increasing order, and
+    gain the ratio of output to input there. The first step is the small
+    signal. Expansion and compression count alike. The last segment is
+    interpolated to up_to, which the steps must reach.
+    """
+    swing = increasing(amplitude, "amplitude", minimum_length=2)
+    ratio = finite_array(gain, "gain", minimum_length=2)
+    same_length(swing, ratio, "amplitude", "gain")
+    up_to = finite_number(up_to, "up_to", positive=True)
+    if np.any(ratio <= 0):
+        raise ValueError("gain must be positive")
+    if swing[-1] < up_to:
+        raise ValueError(f"the largest swing {swing[-1]:g} stays below {up_to:g}")
+    if swing[0] >= up_to:
+        raise ValueError(f"the smallest swing {swing[0]:g} is not below {up_to:g}")
+
+    deviation = 20.0 * np.log10(ratio / ratio[0])
+    inside = swing <= up_to
+    last = int(np.flatnonzero(~inside)[0]) if np.any(~inside) else None
+    values = list(deviation[inside])
+    if last is not None:
+        values.append(float(np.interp(up_to, swing[last - 1:last + 1], deviation[last - 1:last + 1])))
+    return float(np.max(np.abs(values)))

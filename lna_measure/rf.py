@@ -90,10 +90,10 @@ def read_touchstone(path):
     return network
 
 
-def rollett_k_min(network, fmin=0.1e9, fmax=10e9):
-    """Smallest Rollett K of a two-port over fmin to fmax (inclusive)."""
+def _band(network, fmin, fmax):
+    """Indices of a two-port's points from fmin to fmax (inclusive)."""
     if network.nports != 2:
-        raise ValueError(f"Rollett K needs a two-port, got {network.nports} ports")
+        raise ValueError(f"stability needs a two-port, got {network.nports} ports")
     fmin = finite_number(fmin, "fmin")
     fmax = finite_number(fmax, "fmax")
     if fmax < fmin:
@@ -107,9 +107,34 @@ def rollett_k_min(network, fmin=0.1e9, fmax=10e9):
         raise ValueError(
             f"no frequency points between {fmin:g} and {fmax:g} Hz "
             f"(the data run from {network.f[0]:g} to {network.f[-1]:g} Hz)")
+    return inside
+
+
+def rollett_k_min(network, fmin=0.1e9, fmax=10e9):
+    """Smallest Rollett K of a two-port over fmin to fmax (inclusive)."""
+    inside = _band(network, fmin, fmax)
     with np.errstate(divide="ignore", invalid="ignore"):
         k = np.asarray(network.stability)[inside]
     return worst(k, "min")
+
+
+def delta_max(network, fmin=0.1e9, fmax=10e9):
+    """Largest |S11 S22 - S12 S21| over the band; K > 1 needs it below 1."""
+    inside = _band(network, fmin, fmax)
+    s = network.s[inside]
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    return worst(np.abs(delta), "max")
+
+
+def mu_min(network, fmin=0.1e9, fmax=10e9):
+    """Smallest Edwards-Sinsky mu over the band; above 1 alone is unconditional."""
+    inside = _band(network, fmin, fmax)
+    s = network.s[inside]
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - np.abs(s[:, 0, 0]) ** 2) / (np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0]))
+                                             + np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    return worst(mu, "min")
 
 
 def worst(values, sense):

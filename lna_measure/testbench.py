@@ -105,21 +105,57 @@ class Testbench:
 
     def s21_peak(self, start, stop, points):
         frequency, s = self.sparameters(start, stop, points)
-        return rf.peak(frequency, s["s_2_1"])
+        found = rf.peak(frequency, s["s_2_1"])
 
-    def trim(self, target=TARGET_HZ, sweep=TRIM_SWEEP):
-        """Production trim: every code at the trim point, nearest peak wins."""
+        # Each sp plot of the whole LNA holds about 45 MB, so a search drops its plots.
+        self.simulator.command("destroy all")
+        return found
+
+    def trim(self, target=TARGET_HZ, sweep=TRIM_SWEEP, full=False):
+        """Production trim: the code whose peak at the trim point is nearest target.
+
+        The peak rises with the code, so the search bisects for the two codes
+        that bracket target and then measures one more on each side. Any
+        measured peak out of order stops the search, because the law it
+        leans on no longer holds. full=True measures every code.
+        """
         peaks, edges = {}, set()
-        for code in CODES:
+
+        def measure(code):
+            if code in peaks:
+                return peaks[code]
             self.at_trim_point(code)
             found = self.s21_peak(*sweep)
             peaks[code] = found.frequency
             if found.at_edge:
                 edges.add(code)
+            return found.frequency
+
+        if full:
+            for code in CODES:
+                measure(code)
+        else:
+            low, high = CODES[0], CODES[-1]
+            if measure(low) < target < measure(high):
+                while high - low > 1:
+                    middle = (low + high) // 2
+                    if measure(middle) <= target:
+                        low = middle
+                    else:
+                        high = middle
+            for code in (low - 1, low, low + 1, high - 1, high, high + 1):
+                if code in CODES:
+                    measure(code)
+
         chosen = trim.choose_code(peaks, target)
 
         # An edge peak is only a bound, so it must never be the one chosen.
         if chosen in edges:
             raise BenchError(f"code {chosen} was chosen, but its S21 peak lies at the sweep's edge "
                              f"({peaks[chosen] / 1e9:.3f} GHz)")
+        measured = sorted(peaks)
+        for lower, upper in zip(measured, measured[1:]):
+            if not full and not peaks[upper] > peaks[lower]:
+                raise BenchError(f"the S21 peak does not rise with the code: code {lower} at "
+                                 f"{peaks[lower] / 1e9:.4f} GHz, code {upper} at {peaks[upper] / 1e9:.4f} GHz")
         return chosen, peaks

@@ -19,10 +19,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def read_peaks(path):
+    """Codes and peaks that a trim search measured, at least the two it chose between."""
     with open(path) as table:
         rows = list(csv.DictReader(table))
-    if len(rows) != 32:
-        raise ValueError(f"{path} holds {len(rows)} codes, not 32")
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds {len(rows)} codes, at least 2 needed")
     return [int(row["code"]) for row in rows], [float(row["peak_hz"]) for row in rows]
 
 

@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
-from lna_measure.compression import dbm_from_peak_volts, input_p1db
+from lna_measure.compression import dbm_from_peak_volts, gain_deviation_db, input_p1db
 from lna_measure.transient import tone_amplitude
 
 
@@ -97,3 +97,43 @@ def test_reference_is_mean_of_two_lowest():
 def test_refuses_bad_sweep(pin, pout, message):
     with pytest.raises(ValueError, match=message):
         input_p1db(pin, pout)
+
+
+# gain deviation at X
+def test_gain_deviation_of_a_cubic():
+    # y = a x (1 + b x^2): the describing-function gain is a (1 + 3/4 b A^2)
+    a, b = 2.0, 20.0
+    drive = np.array([0.002, 0.02, 0.04, 0.06, 0.08])
+    gain = a * (1 + 0.75 * b * drive ** 2)
+    swing = gain * drive
+    expected = 20 * math.log10(gain[3] / gain[0])
+    assert gain_deviation_db(swing, gain, swing[3]) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(0.4568, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, expected", [
+    ([1.0, 1.05, 0.80, 0.90], 20 * math.log10(1 / 0.80)),
+    ([1.0, 0.95, 1.25, 0.90], 20 * math.log10(1.25)),
+])
+def test_gain_deviation_takes_either_sign(gain, expected):
+    assert gain_deviation_db([0.01, 0.05, 0.10, 0.20], gain, 0.15) == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_deviation_interpolates_to_the_limit():
+    # 0 dB at 0.1, 2 dB at 0.2: 1 dB at the limit of 0.15
+    gain = [1.0, 1.0, 10 ** (2 / 20)]
+    assert gain_deviation_db([0.01, 0.1, 0.2], gain, 0.15) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("swing, gain, limit, message", [
+    ([0.01, 0.05, 0.10], [1.0, 1.0, 1.0], 0.15, "stays below"),
+    ([0.20, 0.25, 0.30], [1.0, 1.0, 1.0], 0.15, "not below"),
+    ([0.01, 0.20, 0.10], [1.0, 1.0, 1.0], 0.15, "increasing"),
+    ([0.01, 0.20], [1.0, -1.0], 0.15, "positive"),
+    ([0.01, 0.20], [1.0], 0.15, "points"),
+    ([0.01, 0.20], [1.0, float("nan")], 0.15, "non-finite"),
+    (None, [1.0, 1.0], 0.15, "missing"),
+])
+def test_gain_deviation_refuses(swing, gain, limit, message):
+    with pytest.raises(ValueError, match=message):
+        gain_deviation_db(swing, gain, limit)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lna_measure.rf import db, peak, read_touchstone, rollett_k_min, value_at, worst
+from lna_measure.rf import db, delta_max, mu_min, peak, read_touchstone, rollett_k_min, value_at, worst
 
 
 def resonance(frequency, f0, q):
@@ -91,6 +91,27 @@ def test_rollett_k_min_known_two_port(cases, name):
     assert rollett_k_min(network, fmin=0.01e9, fmax=20e9) == pytest.approx(1.475, rel=1e-9)
     assert rollett_k_min(network, fmin=0.5e9, fmax=2e9) == pytest.approx(
         3.0 if name.endswith("last.s2p") else 1.84875, rel=1e-9)
+
+
+# Delta and mu, worked by hand from the same points:
+#   S12 0.08  D 0.04  mu = 0.75 / (0.38 + 0.16) = 1.38889
+#   S12 0.05  D 0.10  mu = 0.75 / (0.35 + 0.10) = 1.66667
+@pytest.mark.parametrize("name", ["two_port_low_k_last.s2p", "two_port_low_k_first.s2p"])
+def test_delta_and_mu_known_two_port(cases, name):
+    network = read_touchstone(cases / name)
+    assert delta_max(network) == pytest.approx(0.1, rel=1e-9)
+    assert mu_min(network) == pytest.approx(0.75 / 0.54, rel=1e-9)
+    narrow_first = name.endswith("first.s2p")
+    assert delta_max(network, fmin=0.5e9, fmax=2e9) == pytest.approx(0.04 if narrow_first else 0.1, rel=1e-9)
+    assert mu_min(network, fmin=0.5e9, fmax=2e9) == pytest.approx(
+        0.75 / 0.54 if narrow_first else 0.75 / 0.45, rel=1e-9)
+
+
+@pytest.mark.parametrize("measure", [delta_max, mu_min, rollett_k_min])
+def test_stability_measures_refuse_empty_band(cases, measure):
+    network = read_touchstone(cases / "two_port_low_k_last.s2p")
+    with pytest.raises(ValueError, match="no frequency points"):
+        measure(network, fmin=6e9, fmax=11e9)
 
 
 def test_rollett_k_min_refuses_empty_band(cases):

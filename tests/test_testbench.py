@@ -76,7 +76,7 @@ def test_temperature_follows_reset():
 
 
 def test_trim_runs_at_trim_point():
-    fake = FakeSimulator(lambda code: 2.44e9)
+    fake = FakeSimulator(lambda code: 1.9e9 + 30e6 * code)
     bench(fake).trim()
     assert "alterparam vdd=1.8" in fake.commands and "option temp=27" in fake.commands
     assert "alterparam vdd=1.7" not in fake.commands and "option temp=85" not in fake.commands
@@ -84,14 +84,45 @@ def test_trim_runs_at_trim_point():
 
 # unequal neighbours in both orders, and edges
 @pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.47e9, 3), (2.47e9, 2.43e9, 4)])
-def test_trim_neighbours_both_orders(low, high, expected):
+def test_full_trim_neighbours_both_orders(low, high, expected):
     table = {3: low, 4: high}
     fake = FakeSimulator(lambda code: table.get(code, 1.5e9 if code < 3 else 3.4e9))
+    assert bench(fake).trim(full=True)[0] == expected
+
+
+@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.46e9, 3), (2.42e9, 2.45e9, 4), (2.43e9, 2.45e9, 3)])
+def test_bisected_trim_neighbours(low, high, expected):
+    def law(code):
+        if code <= 3:
+            return low - 40e6 * (3 - code)
+        return high + 40e6 * (code - 4)
+    assert bench(FakeSimulator(law)).trim()[0] == expected
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_bisection_agrees_with_full_search(seed):
+    rising = np.cumsum(np.random.default_rng(seed).uniform(5e6, 60e6, 32)) + 1.6e9
+    full = FakeSimulator(lambda code: rising[code])
+    quick = FakeSimulator(lambda code: rising[code])
+    assert bench(quick).trim()[0] == bench(full).trim(full=True)[0]
+    assert sum(command.startswith("sp ") for command in quick.commands) <= 10
+
+
+@pytest.mark.parametrize("first, last, expected", [(2.5e9, 3.5e9, 0), (1.5e9, 2.3e9, 31)])
+def test_bisected_trim_at_the_ends(first, last, expected):
+    fake = FakeSimulator(lambda code: first + (last - first) * code / 31)
     assert bench(fake).trim()[0] == expected
 
 
+def test_peak_out_of_order_stops_the_trim():
+    law = {16: 2.30e9, 17: 2.50e9, 15: 2.55e9}
+    fake = FakeSimulator(lambda code: law.get(code, 1.6e9 + 40e6 * code))
+    with pytest.raises(BenchError, match="does not rise"):
+        bench(fake).trim()
+
+
 def test_edge_peak_is_never_chosen():
-    fake = FakeSimulator(lambda code: 5e9)
+    fake = FakeSimulator(lambda code: 5e9 + 1e6 * code)
     with pytest.raises(BenchError, match="edge"):
         bench(fake).trim()
 
