@@ -65,7 +65,7 @@ def main():
     bench.at_corner(code, step_first=step_first, step_time=step_time,
                     **{f"step{index}": drive for index, drive in enumerate(drives)})
     ends = step_first + step_time * np.arange(1, STEPS)
-    simulator.command(f"tran 4p {ends[-1]:g} 0 8p")
+    simulator.command(f"tran 4p {ends[-1] + 2 / TARGET_HZ:g} 0 8p")
     time = np.real(simulator.vector("time"))
     rfout = np.real(simulator.vector("v(rfout)"))
 

@@ -103,3 +103,132 @@ and the row or run that covers it.
        switched cells, and the AI tail ratio centres the range. The 24
        base units of R2 are kept.
      - row peak_offset at every corner, trim_code in the sparam log
+
+2. Review of the first landing
+==============================
+
+The first landing was run at its corners and at crossings of the passives
+against the transistors, and then with its supply and ground through
+bondwires. The table below gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ff transistors with R and C high, 1.7 V and 85 C: S11 -6.64 dB and
+       NF 6.56 dB at the held code. The input resistance and the noise both
+       follow the reference's poly resistor, because RF is res_high_po and
+       the constant-gm reference sets gm as 1/R.
+     - blocks s11, nf
+     - INPUT_FIX
+     - ``make crossings`` (doc/crossings.rst), rows s11 and nf
+   * - C2
+     - The current servo of lna_input is a loop with poles at SG, PGB and
+       PG, and its stability was not shown.
+     - risks s21, startup
+     - SERVO_FIX
+     - benches/blocks/lna_input_servo.sp at ss_cold, ff_hot and the worst
+       crossing
+   * - C3
+     - Rollett K above 1 is necessary, not sufficient.
+     - risks rollett_k
+     - The stability bench also prints the largest abs(Delta) and the
+       smallest mu at every code.
+     - rows stability_mu and stability_delta at 45 points
+   * - C4
+     - X expanded by up to 1.85 dB near 113 mV at fs and -20 C.
+     - risks ip1db
+     - AI_FIX
+     - row ai_linearity of signoff/lna_core.toml at every corner, on the
+       extracted lna_ai and lna_dac
+   * - C5
+     - Extraction adds the MIM bottom plates and the wiring at X, XB, SA
+       and SB, while code 31 at ss_cold reached only about 2.5 GHz.
+     - blocks peak_offset at ss_cold
+     - The load was estimated before drawing (25 fF at X and XB, 22 fF at
+       SA and SB, mostly the 17 fF metal-3 plate of each coupling MIM). The
+       port MIMs were cut from 7.5 to 6.6 um and the 18 fF MIMs at SA and
+       SB left out. With those loads added to the schematic the trim codes
+       were 26 at ss_cold and 4 at ff_hot, against 27 and 3 before.
+     - package_reserve row, trim codes of sparam on the extracted core
+   * - C6
+     - The AI's loss margin under mismatch (G/gm of 1.2 or more at code 0
+       at fs_cold) was judged nowhere.
+     - risks ringdown
+     - A row of the held-code ring ratio under the 12 samples of
+       s21_mismatch.
+     - row ringdown_mismatch
+   * - C7
+     - The compression point was read within 20 ns of the tone's start,
+       while the PMOS gate feed and the rail filters settle over 100 ns or
+       more (0.27 dB of gain moved between 80 and 300 ns at tt).
+     - risks ip1db
+     - The p1db bench estimates the point from a 20 ns sweep and then holds
+       five steps about it for 200 ns each in one transient, reading each
+       at its end. It prints the change over each step's last 100 ns.
+     - rows ip1db and ip1db_settled (0.1 dB max)
+   * - C8
+     - With VDD through 1 nH the schematic at tt read K of 0.003, S11
+       -5.3 dB and trim code 1 instead of 12. An ideal 100 pF across the
+       rails with VSS through 0.5 nH still gave K of -0.09.
+     - blocks rollett_k and s11 in a package
+     - PACKAGE_FIX
+     - package bench, rows package_* at every corner
+
+3. Review of the supply and package change
+==========================================
+
+The package plan (lna_buffer on its own rails, decoupling, a package
+bench) was read against the built cells. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With ideal decoupling VDD through 1 nH and VSS through 0.5 nH act as
+       0.33 nH shared by the RFOUT return and the input stage. K fell to
+       -0.09 and S11 to -4.4 dB at tt.
+     - blocks K and S11 in a package
+     - lna_buffer on its own rails VDDO and VSSO, each pair with its own
+       decoupling.
+     - package bench, package_k at every code and corner
+   * - P2
+     - The pad's capacitance returned to the board's ground in the bench,
+       while on the die it returns to the die's VSS.
+     - risks K and S11
+     - The package bench returns the pad to the die's VSS.
+     - package bench
+   * - P3
+     - The package moves the S21 peak by about 150 MHz, so ff_hot trimmed
+       to code 0 with nothing to spare.
+     - risks peak_offset and the reserve
+     - The package bench runs the production trim with the package in
+       place.
+     - rows package_peak_offset and package_reserve
+   * - P4
+     - The decoupling resonance was worked on the supply wire alone. The
+       rail loop is both wires, 1.5 nH, which rings near 411 MHz with
+       100 pF.
+     - minor
+     - DECAP_FIX
+     - package bench, its ring ratio and the printed rail impedance
+   * - P5
+     - The follower's sink had its gate on VBN, bypassed to the input
+       side's VSS, which returned part of the RFOUT current into the input
+       side's ground (K 0.22 near 7.2 GHz at tt).
+     - blocks rollett_k in a package
+     - The sink's gate is fed from VBN through a res_high_po filter and
+       bypassed by a MIM to VSSO inside lna_buffer.
+     - package bench, package_k from 0.1 to 10 GHz at every corner

@@ -30,10 +30,13 @@ UNIT_CELL = """\
 * --------------------------------------------------------------------------
 .subckt lna_dac_cell VDD VSS VBN VCAS D OUT
 
-* current source, mirrored from the 2u/0.5u lna_bias finger
-* Narrow-width effect: 0.72 um carries 3 uA where the 2 um finger carries 10 uA.
-XMCS   NS    VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 nf=1
-+ ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+* current source, 3 uA from the 2u/0.5u lna_bias finger
+* Sized for matching, not for the ratio: at 0.72/0.5 the smallest code
+* step fell to 0.17 of its mean under mismatch. 1.5/2.37 holds 2.92 to
+* 3.05 uA over the process corners, where 0.72/0.5 moved from 2.74 to
+* 3.58 uA with the narrow-width effect.
+XMCS   NS    VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2.37 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cascode
 XMCC   NC    VCAS  NS    VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 nf=1
@@ -116,7 +119,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     root = Path(__file__).resolve().parent.parent
     parser.add_argument("--output", type=Path, default=root / "cells" / "lna_dac.spice")
-    parser.add_argument("--cascode-length", type=float, default=1.6,
+    parser.add_argument("--cascode-length", type=float, default=2.3,
                         help="length of the cascode bias diode in um")
     args = parser.parse_args()
     args.output.write_text(netlist(args.cascode_length))
