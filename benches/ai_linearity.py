@@ -12,9 +12,10 @@ from lna_measure import compression, rf, transient
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import TARGET_HZ, Testbench
 
-PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/core_neighbours.spice",
-         "benches/parts/drive_steps.spice"]
-SMALL_SIGNAL = 1e-3
+CHAIN = ["benches/parts/lna_testbench.spice", "benches/parts/core_neighbours.spice",
+         "benches/parts/drive_kick.spice"]
+BLOCK = ["benches/parts/ai_testbench.spice", "benches/parts/drive_steps.spice"]
+SMALL_SIGNAL = 4e-3
 TARGET_SWINGS = np.array([0.060, 0.100, 0.130, 0.150, 0.175])
 SWING_LIMIT = 0.150
 FIRST_PERIODS = 60
@@ -23,17 +24,18 @@ READ_PERIODS = 40
 
 
 def main():
-    bench = Testbench.from_environment(Simulator(), PARTS)
-    simulator = bench.simulator
+    simulator = Simulator()
 
     # production trim of the whole chain
-    code, _ = bench.trim()
+    code, _ = Testbench.from_environment(simulator, CHAIN).trim()
     print(f"trim_code = {code}")
 
-    # drive levels from the small-signal gain from port 1 to X
+    # The input stage compresses before X reaches 150 mV, so the held code
+    # is then driven from the gain stage's input, with X loaded as in lna_top.
+    bench = Testbench.from_environment(simulator, BLOCK)
     bench.at_corner(code)
     simulator.command(f"ac lin 1 {TARGET_HZ:g} {TARGET_HZ:g}")
-    to_x = abs(simulator.vector("v(xdut.x)")[0] / simulator.vector("v(p1)")[0])
+    to_x = abs(simulator.vector("v(x)")[0] / simulator.vector("v(p1)")[0])
     simulator.command("destroy all")
     drives = np.concatenate(([SMALL_SIGNAL], TARGET_SWINGS / to_x))
 
@@ -41,19 +43,19 @@ def main():
     step_first, step_time = FIRST_PERIODS / TARGET_HZ, STEP_PERIODS / TARGET_HZ
     levels = {f"step{index}": drive for index, drive in enumerate(drives)}
     bench.at_corner(code, step_first=step_first, step_time=step_time, **levels)
-    simulator.command("save v(xdut.x) v(xdut.stage1)")
+    simulator.command("save v(x) v(p1)")
     ends = step_first + step_time * np.arange(len(drives))
     stop = ends[-1] + 2 / TARGET_HZ
     simulator.command(f"tran 4p {stop:g} 0 8p")
     time = np.real(simulator.vector("time"))
-    x = np.real(simulator.vector("v(xdut.x)"))
-    stage1 = np.real(simulator.vector("v(xdut.stage1)"))
+    x = np.real(simulator.vector("v(x)"))
+    p1 = np.real(simulator.vector("v(p1)"))
 
     swings, gains = [], []
     for index, end in enumerate(ends):
         start = end - READ_PERIODS / TARGET_HZ
         swing = transient.tone_amplitude(time, x, TARGET_HZ, start, end)
-        drive = transient.tone_amplitude(time, stage1, TARGET_HZ, start, end)
+        drive = transient.tone_amplitude(time, p1, TARGET_HZ, start, end)
         swings.append(swing)
         gains.append(swing / drive)
         print(f"* level {index}: X {swing * 1e3:7.2f} mV peak, gain {rf.db(swing / drive):.3f} dB")
