@@ -10,8 +10,10 @@ taps, wells and port labels.
 """
 
 import argparse
+import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -31,14 +33,13 @@ CASCODE_PB     = dict(w=2, l=1, nf=1)    # XMPB and XMPC
 CASCODE_DIODE  = dict(w=0.42, l=1.6, nf=1)  # XMNC
 BYPASS_MIM     = dict(w=30, l=30)        # XCBP
 
-# DAC array, dummies included
-BASE_UNITS     = 24
-UNITS_PER_STEP = 2
-BITS           = 5
+# DAC array, edge ring of dummies included
 ARRAY_ROWS     = 13
 ARRAY_COLUMNS  = 10
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_lna_dac as dac_netlist  # noqa: E402
 
 # ==========================================================================
 # Layers
@@ -104,7 +105,7 @@ class Canvas:
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.2)
-        self.square("met2", x, y, 0.32)
+        self.square("met2", x, y, 0.37)
         self.square("met3", x, y, 0.4)
 
     def via3(self, x, y):
@@ -133,7 +134,32 @@ class Device:
             if box.bottom >= self.diff.top or box.top <= self.diff.bottom:
                 gate = min(range(len(self.gates)), key=lambda index: abs(self.gates[index].center().x - box.center().x))
                 self.pads[gate] = box
+        tap = region("tap")
+        self.ring = None if tap.is_empty() else tap.bbox().to_dtype(layout.dbu)
         self.bbox = cell.dbbox()
+
+
+class Placed:
+    """A device placed in a canvas, with its terminals in the canvas's um."""
+
+    def __init__(self, canvas, device, x, y):
+        canvas.place(device.cell, x, y)
+        self.device = device
+        self.offset = db.DVector(snap(x), snap(y))
+
+    def column(self, index):
+        return self.device.columns[index].moved(self.offset)
+
+    def pad(self, index=0):
+        return self.device.pads[index].moved(self.offset)
+
+    @property
+    def ring(self):
+        return self.device.ring.moved(self.offset)
+
+    @property
+    def bbox(self):
+        return self.device.bbox.moved(self.offset)
 
 
 def generate_devices(layout, specs, folder):
@@ -317,6 +343,192 @@ class UnitCell:
 
 
 # ==========================================================================
+# DAC array
+# ==========================================================================
+def dac_sites(unit):
+    """Group of every array site: "dummy", "base" or a bit number.
+
+    The edge ring is dummies. Inside, each unit is paired with its mirror
+    through the array centre, and the pairs are dealt out from the centre
+    outwards to the group furthest behind its share. Every group then has
+    its centroid on the centre and a share of every radius.
+    """
+    rows, columns = ARRAY_ROWS, ARRAY_COLUMNS
+    groups = {"base": dac_netlist.BASE_UNITS // 2}
+    groups |= {bit: dac_netlist.UNITS_PER_STEP * 2 ** bit // 2 for bit in range(dac_netlist.BITS)}
+    mirror = lambda site: (rows - 1 - site[0], columns - 1 - site[1])
+    sites = {(row, column): "dummy" for row in range(rows) for column in range(columns)}
+    halves = [site for site in sites if 0 < site[0] < rows - 1 and 0 < site[1] < columns - 1 and site < mirror(site)]
+
+    centre = ((columns - 1) * unit.WIDTH / 2, (rows - 1) * unit.HEIGHT / 2)
+    def distance(site):
+        dx, dy = site[1] * unit.WIDTH - centre[0], site[0] * unit.HEIGHT - centre[1]
+        return round(math.hypot(dx, dy), 6), math.atan2(dy, dx)
+    halves.sort(key=distance)
+
+    # spare pairs at the far corners stay dummies
+    dealt = halves[:sum(groups.values())]
+    counts = dict.fromkeys(groups, 0)
+    for index, site in enumerate(dealt, 1):
+        group = max(groups, key=lambda name: (groups[name] * index / len(dealt) - counts[name], groups[name]))
+        counts[group] += 1
+        sites[site] = sites[mirror(site)] = group
+
+    dummies = sum(group == "dummy" for group in sites.values())
+    if dummies != dac_netlist.DUMMIES:
+        raise SystemExit(f"the array holds {dummies} dummies, scripts/gen_lna_dac.py {dac_netlist.DUMMIES}")
+    return sites
+
+
+def site_nets(group):
+    if group == "dummy":
+        return {"D": "VSS", "OUT": "VDD", "VBN": "VSS", "VCAS": "VCAS"}
+    enable = "VDD" if group == "base" else f"TRIM{group}"
+    return {"D": enable, "OUT": "VBPL", "VBN": "VBN", "VCAS": "VCAS"}
+
+
+def draw_dac(layout, devices):
+    unit = UnitCell(layout, devices)
+    top = Canvas(layout, "lna_dac")
+    rows, columns = ARRAY_ROWS, ARRAY_COLUMNS
+    width, height = unit.WIDTH, unit.HEIGHT
+    sites = dac_sites(unit)
+    tracks = unit.tracks()
+    right = columns * width
+
+    def row_y(row, local):
+        return row * height + local if row % 2 == 0 else (row + 1) * height - local
+
+    # straps and trunks left of the array
+    strap_x = {"VSS": -1.0, "VDD": -2.2}
+    trunk_order = ["VBPL", "VCAS", "VBN"] + [f"TRIM{bit}" for bit in range(dac_netlist.BITS)]
+    trunk_x = {name: -3.8 - index * 1.6 for index, name in enumerate(trunk_order)}
+    array_top = rows * height
+
+    # units, rows mirrored in turn
+    for index in range(rows * columns):
+        row, column = divmod(index, columns)
+        x = column * width
+        top.place(unit.canvas, x, row_y(row, 0), mirror_y=row % 2 == 1)
+        for strip, net in site_nets(sites[row, column]).items():
+            strip_x = x + unit.strips[strip]
+            if net in tracks:
+                top.via2(strip_x, row_y(row, tracks[net]))
+            elif net == "VDD":
+                top.via1(strip_x, row_y(row, height - 0.23))
+            else:
+                top.via1(strip_x, row_y(row, 0.23))
+
+    # tracks and their trunks
+    for row in range(rows):
+        for net, local in tracks.items():
+            y = row_y(row, local)
+            top.hline("met3", trunk_x[net] - 0.4, right, y, unit.TRACK_WIDTH)
+            top.via3(trunk_x[net], y)
+
+    # rails to the straps
+    for boundary in range(rows + 1):
+        net = "VSS" if boundary % 2 == 0 else "VDD"
+        top.hline("met1", strap_x["VDD"] - 0.5, 0, boundary * height, unit.RAIL)
+        top.via1(strap_x[net], boundary * height)
+
+    bias = draw_dac_bias(top, devices, strap_x, trunk_x)
+
+    for net, x in strap_x.items():
+        bottom = bias[net]
+        top.vline("met2", x, bottom, array_top + 1.0, 0.8)
+        top.label("met2", net, x, array_top + 0.8)
+    for net, x in trunk_x.items():
+        bottom = bias.get(net, row_y(0, tracks[net]) - 0.2)
+        top.vline("met4", x, bottom, array_top + 1.0, 0.8)
+        if net != "VCAS":
+            top.label("met4", net, x, array_top + 0.8)
+    return top
+
+
+def draw_dac_bias(top, devices, strap_x, trunk_x):
+    """VBPL diode, cascode bias and VBPL bypass under the array.
+
+    Returns the lowest point that each strap and trunk must reach.
+    """
+    upper = {"VSS": -1.2, "VDD": -2.1, "VBPL": -3.0, "VCAS": -3.9, "NB": -4.8}
+    ring_top = -5.8
+    order = [("cascode_diode", ["VSS", "VCAS"], "VCAS", "VSS"),
+             ("cascode_p", ["VDD", "VCAS"], "NB", "VDD"),
+             ("cascode_p", ["VDD", "NB"], "NB", "VDD"),
+             ("cascode_n", ["VSS", "NB"], "VBN", "VSS"),
+             ("cascode_n", ["VSS", "NB"], "VBN", "VSS"),
+             ("diode_vbpl", ["VDD", "VBPL"], "VBPL", "VDD"),
+             ("diode_vbpl", ["VDD", "VBPL"], "VBPL", "VDD")]
+
+    x = 1.0
+    placed = []
+    for name, column_nets, gate_net, ring_net in order:
+        device = devices[name]
+        item = Placed(top, device, x - device.bbox.left, ring_top - device.bbox.top)
+        placed.append((item, column_nets, gate_net, ring_net))
+        x = item.bbox.right + 2.0
+    bottom = min(item.bbox.bottom for item, *_ in placed)
+    lower = {net: bottom - 1.0 - index * 0.9 for index, net in enumerate(["VCAS", "NB", "VBN", "VBPL"])}
+    nb_jumper = x
+
+    reach = {net: [] for net in set(upper) | set(lower)}
+    for item, column_nets, gate_net, ring_net in placed:
+        for index, net in enumerate(column_nets):
+            column = item.column(index)
+            via_y = column.top - 0.2
+            top.box("met1", column.center().x - 0.16, via_y - 0.16, column.center().x + 0.16, column.top)
+            top.via1(column.center().x, via_y)
+            top.vline("met2", column.center().x, via_y, upper[net], 0.32)
+            top.via2(column.center().x, upper[net])
+            reach[net].append(column.center().x)
+        pad = item.pad()
+        top.via1(pad.center().x, pad.center().y)
+        top.vline("met2", pad.center().x, lower[gate_net], pad.center().y, 0.32)
+        top.via2(pad.center().x, lower[gate_net])
+        reach[gate_net].append(pad.center().x)
+        ring = item.ring
+        tie_x, tie_y = ring.left + 0.085, ring.top - 0.085
+        top.mcon(tie_x, tie_y)
+        top.via1(tie_x, tie_y)
+        top.vline("met2", tie_x, tie_y, upper[ring_net], 0.32)
+        top.via2(tie_x, upper[ring_net])
+        reach[ring_net].append(tie_x)
+
+    # NB, gate bus to drain bus
+    for y in (upper["NB"], lower["NB"]):
+        top.via2(nb_jumper, y)
+    top.vline("met2", nb_jumper, lower["NB"], upper["NB"], 0.32)
+    reach["NB"].append(nb_jumper)
+
+    # buses to straps and trunks
+    ends = strap_x | trunk_x
+    for buses in (upper, lower):
+        for net, y in buses.items():
+            points = [x for x in reach[net]] + ([ends[net]] if net in ends else [])
+            if net in trunk_x:
+                top.via3(trunk_x[net], y)
+            elif net in strap_x:
+                top.via2(strap_x[net], y)
+            top.hline("met3", min(points) - 0.25, max(points) + 0.25, y, 0.5)
+
+    # VBPL bypass, top plate on VBPL and bottom plate on VDD
+    mim = devices["bypass"]
+    mim_top = lower["VBPL"] - 3.0
+    plate = Placed(top, mim, 0.0, mim_top - mim.bbox.top)
+    box = plate.bbox
+    tab_y = box.bottom + 2.0
+    top.hline("met3", strap_x["VDD"] - 0.4, box.left + 1.0, tab_y, 1.0)
+    top.via2(strap_x["VDD"], tab_y)
+    top.hline("met4", trunk_x["VBPL"] - 0.4, box.left + 2.0, box.top - 3.0, 1.0)
+
+    low = {net: y - 0.3 for net, y in (upper | lower).items()}
+    low["VDD"] = tab_y - 0.6
+    low["VBPL"] = box.top - 3.6
+    return low
+
+
+# ==========================================================================
 # Main
 # ==========================================================================
 def dac_devices():
@@ -324,7 +536,18 @@ def dac_devices():
         "unit_source": mos("nfet", UNIT_SOURCE | {"nf": 2}, guard=0, botc=0),
         "unit_switch": mos("nfet", UNIT_SWITCH, guard=0, botc=0),
         "unit_driver": mos("pfet", UNIT_DRIVER_P, guard=0, topc=0),
+        "diode_vbpl": mos("pfet", DIODE_VBPL | {"nf": 1}, guard=1, topc=0),
+        "cascode_n": mos("nfet", CASCODE_NB | {"nf": 1}, guard=1, topc=0),
+        "cascode_p": mos("pfet", CASCODE_PB, guard=1, topc=0),
+        "cascode_diode": mos("nfet", CASCODE_DIODE, guard=1, topc=0),
+        "bypass": ("sky130_fd_pr__cap_mim_m3_1", BYPASS_MIM),
     }
+
+
+def write(layout, top, path):
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell.cell_index())
+    layout.write(str(path), options)
 
 
 def main():
@@ -334,17 +557,11 @@ def main():
     args = parser.parse_args()
     args.output.mkdir(parents=True, exist_ok=True)
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    devices = generate_devices(layout, dac_devices(), args.output / "devices")
-    unit = UnitCell(layout, devices)
-    unit.canvas.label("met1", "VSS", 0.2, 0)
-    unit.canvas.label("met1", "VDD", 0.2, unit.HEIGHT)
-    for name, x in unit.strips.items():
-        unit.canvas.label("met2", name, x, unit.HEIGHT / 2)
-    options = db.SaveLayoutOptions()
-    options.add_cell(unit.canvas.cell.cell_index())
-    layout.write(str(args.output / "lna_dac_cell.gds"), options)
+    if "lna_dac" in args.cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        devices = generate_devices(layout, dac_devices(), args.output / "devices_dac")
+        write(layout, draw_dac(layout, devices), args.output / "lna_dac.gds")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from pathlib import Path
 BASE_UNITS = 24
 BITS = 5
 UNITS_PER_STEP = 2
-DUMMIES = 14
+DUMMIES = 44
 
 BANNER = """\
 * ==========================================================================
