@@ -33,6 +33,19 @@ CASCODE_PB     = dict(w=2, l=1, nf=1)    # XMPB and XMPC
 CASCODE_DIODE  = dict(w=0.42, l=1.6, nf=1)  # XMNC
 BYPASS_MIM     = dict(w=30, l=30)        # XCBP
 
+# Active inductor
+LOSS_P         = dict(w=4, l=0.2)        # XMLA, XMLB and XMPM, per finger
+LOSS_FINGERS   = 20                      # XMLA and XMLB each
+MIRROR_FINGERS = 2                       # XMPM
+PAIR_N         = dict(w=6, l=0.5)        # XMXA, XMXB, XMSA, XMSB, per finger
+PAIR_FINGERS   = 6                       # each of the four
+TAIL_N         = dict(w=6.3, l=0.5)      # XMNT
+COUPLING_MIM   = dict(w=30, l=30)        # XCXA, XCXB, XCSA, XCSB
+NODE_MIM       = dict(w=3, l=3)          # XCSN, XCSP
+PORT_MIM       = dict(w=7.5, l=7.5)      # XCPA, XCPB
+LOSS_RES       = dict(w=2.85, l=2.5)     # XRLA, XRLB
+BIAS_RES       = dict(w=0.35, l=22)      # XRXA, XRXB, XRSA, XRSB
+
 # DAC array, edge ring of dummies included
 ARRAY_ROWS     = 13
 ARRAY_COLUMNS  = 10
@@ -75,12 +88,15 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(db.DBox(x0, y0, x1, y1))
 
     def square(self, name, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def hline(self, name, x0, x1, y, width):
+        y = snap(y)
         self.box(name, x0, y - width / 2, x1, y + width / 2)
 
     def vline(self, name, x, y0, y1, width):
+        x = snap(x)
         self.box(name, x - width / 2, y0, x + width / 2, y1)
 
     def label(self, name, text, x, y):
@@ -113,6 +129,31 @@ class Canvas:
         self.square("met3", x, y, 0.4)
         self.square("met4", x, y, 0.4)
 
+    def stack(self, x, y, low, high):
+        steps = {"li": self.mcon, "met1": self.via1, "met2": self.via2, "met3": self.via3}
+        levels = list(steps) + ["met4"]
+        for level in levels[levels.index(low):levels.index(high)]:
+            steps[level](x, y)
+        for level in levels[levels.index(low) + 1:levels.index(high) + 1]:
+            if level in ("met3", "met4"):
+                self.square(level, x, y, 0.5)
+
+    def tap_ring(self, x0, y0, x1, y1, implant):
+        """A tap band 0.34 wide centred on the rectangle's edges, in li."""
+        half = 0.17
+        sides = [(x0 - half, y0 - half, x1 + half, y0 + half), (x0 - half, y1 - half, x1 + half, y1 + half),
+                 (x0 - half, y0 - half, x0 + half, y1 + half), (x1 - half, y0 - half, x1 + half, y1 + half)]
+        for left, bottom, right, top in sides:
+            self.box("tap", left, bottom, right, top)
+            self.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+            self.box("li", left + 0.085, bottom + 0.085, right - 0.085, top - 0.085)
+        for start, end, fixed, horizontal in ((x0, x1, y0, True), (x0, x1, y1, True),
+                                              (y0, y1, x0, False), (y0, y1, x1, False)):
+            count = int((end - start - 0.6) / 0.5)
+            for index in range(count + 1):
+                along = start + 0.3 + index * 0.5 + (end - start - 0.6 - count * 0.5) / 2
+                self.square("licon", *((along, fixed) if horizontal else (fixed, along)), 0.17)
+
 
 # ==========================================================================
 # Magic devices
@@ -122,11 +163,18 @@ class Device:
 
     def __init__(self, layout, cell):
         self.cell = cell
+        self.bbox = cell.dbbox()
         region = lambda name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
         boxes = lambda shapes: [polygon.bbox().to_dtype(layout.dbu) for polygon in shapes.each()]
+        tap = region("tap")
+        self.ring = None if tap.is_empty() else tap.bbox().to_dtype(layout.dbu)
+        met1 = boxes(region("met1").merged())
+        self.met1 = sorted(met1, key=lambda box: (box.bottom, box.left))
+        self.met4 = sorted(boxes(region("met4").merged()), key=lambda box: -box.area())
+        if region("diff").is_empty():
+            return
         self.diff = region("diff").bbox().to_dtype(layout.dbu)
         self.gates = sorted(boxes((region("poly") & region("diff")).merged()), key=lambda box: box.left)
-        met1 = boxes(region("met1").merged())
         inside = lambda box: box.top <= self.diff.top + 1e-6 and box.bottom >= self.diff.bottom - 1e-6
         self.columns = sorted((box for box in met1 if inside(box)), key=lambda box: box.left)
         self.pads = {}
@@ -134,32 +182,41 @@ class Device:
             if box.bottom >= self.diff.top or box.top <= self.diff.bottom:
                 gate = min(range(len(self.gates)), key=lambda index: abs(self.gates[index].center().x - box.center().x))
                 self.pads[gate] = box
-        tap = region("tap")
-        self.ring = None if tap.is_empty() else tap.bbox().to_dtype(layout.dbu)
-        self.bbox = cell.dbbox()
 
 
 class Placed:
-    """A device placed in a canvas, with its terminals in the canvas's um."""
+    """A device placed in a canvas, with its terminals in the canvas's um.
 
-    def __init__(self, canvas, device, x, y):
-        canvas.place(device.cell, x, y)
+    The orientation is one of db.DTrans's codes (R0, R90, M90 ...), and the
+    device is moved so that its bounding box lands where asked.
+    """
+
+    def __init__(self, canvas, device, x=0.0, y=0.0, orientation=db.DTrans.R0, left=None, bottom=None,
+                 right=None, top=None):
+        turned = device.bbox.transformed(db.DTrans(orientation, db.DVector()))
+        x = x if left is None else left - turned.left
+        x = x if right is None else right - turned.right
+        y = y if bottom is None else bottom - turned.bottom
+        y = y if top is None else top - turned.top
+        self.trans = db.DTrans(orientation, db.DVector(snap(x), snap(y)))
+        canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), self.trans))
         self.device = device
-        self.offset = db.DVector(snap(x), snap(y))
+
+    def __getattr__(self, name):
+        value = getattr(self.device, name)
+        if isinstance(value, db.DBox):
+            return value.transformed(self.trans)
+        if isinstance(value, list):
+            return [box.transformed(self.trans) for box in value]
+        if isinstance(value, dict):
+            return {key: box.transformed(self.trans) for key, box in value.items()}
+        return value
 
     def column(self, index):
-        return self.device.columns[index].moved(self.offset)
+        return self.columns[index]
 
     def pad(self, index=0):
-        return self.device.pads[index].moved(self.offset)
-
-    @property
-    def ring(self):
-        return self.device.ring.moved(self.offset)
-
-    @property
-    def bbox(self):
-        return self.device.bbox.moved(self.offset)
+        return self.pads[index]
 
 
 def generate_devices(layout, specs, folder):
@@ -529,6 +586,291 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
 
 
 # ==========================================================================
+# Active inductor
+# ==========================================================================
+RESISTOR_CELLS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
+def resistor(size):
+    return (f"sky130_fd_pr__res_high_po_{RESISTOR_CELLS[size['w']]}", {"l": size["l"]})
+
+
+def loss_drains():
+    """Net of every drain column of the PMOS row, common-centroid about XMPM."""
+    half = ["X" if index % 4 in (0, 3) else "XB" for index in range(LOSS_FINGERS // 2)]
+    drains = half + ["NT"] * (MIRROR_FINGERS // 2) + half[::-1]
+    if drains.count("X") * 2 != LOSS_FINGERS or drains.count("XB") * 2 != LOSS_FINGERS:
+        raise SystemExit("LOSS_FINGERS must be a multiple of 4 plus 2 for the ABBA row")
+    return drains
+
+
+def pair_segments():
+    """Columns and gates of every two-finger segment of the NMOS row.
+
+    A segment holds one sense finger and the cross finger stacked on it.
+    Segments run ABBA, so each device's centroid is the row centre, and turn
+    round every second pair, so the sense and cross fingers share it too.
+    """
+    if PAIR_FINGERS % 2:
+        raise SystemExit("PAIR_FINGERS must be even for the ABBA row")
+    dummy = (["VSS"] * 3, ["VSS"] * 2)
+    segments = [dummy]
+    for position in range(2 * PAIR_FINGERS):
+        side = "A" if position % 4 in (0, 3) else "B"
+        columns = ["VSS", "S" + side, "X" if side == "A" else "XB"]
+        gates = ["GS" + side, "GX" + side]
+        if position % 4 in (2, 3):
+            columns, gates = columns[::-1], gates[::-1]
+        segments.append((columns, gates))
+    return segments + [dummy]
+
+
+def strip_vias(canvas, column, step=0.6):
+    """met2 strip over a source or drain column, tied down along its length."""
+    x = column.center().x
+    canvas.vline("met2", x, column.bottom, column.top, 0.32)
+    y = column.bottom + 0.3
+    while y <= column.top - 0.2:
+        canvas.via1(x, y)
+        y += step
+
+
+def draw_ai(layout, devices):
+    top = Canvas(layout, "lna_ai")
+    strip_x = 8.0          # X, XB, SA, SB verticals, on the coupling caps' bottom-plate strips
+    vss_x = 2.0            # VSS verticals at both sides of the centre
+    vertical = 0.8         # met4 verticals
+
+    # ------------------------------------------------------------ NMOS row
+    segment = devices["pair_segment"]
+    plan = pair_segments()
+    pitch = 2.4
+    row = []
+    for index in range(len(plan)):
+        centre = (index - (len(plan) - 1) / 2) * pitch
+        row.append(Placed(top, segment, centre - segment.diff.center().x, -segment.diff.bottom))
+    diff_top = segment.diff.height()
+    left, right = row[0].diff.left, row[-1].diff.right
+    top.box("nsdm", left - 0.125, -0.125, right + 0.125, diff_top + 0.125)
+    ring_n = (left - 0.75, -0.75, right + 0.75, diff_top + 1.0)
+    top.tap_ring(*ring_n, "psdm")
+
+    buses_n = {"X": 5.4, "XB": 4.2, "VSS": 3.0, "SB": 1.8, "SA": 0.6}
+    gate_buses = {"GSB": diff_top + 2.0, "GSA": diff_top + 2.9, "GXB": diff_top + 3.8, "GXA": diff_top + 4.7}
+    gate_x = {"GXA": -(strip_x + 16.4), "GSA": -(strip_x + 16.4), "GXB": strip_x + 16.4, "GSB": strip_x + 16.4}
+    reach = {net: [x] for net, x in gate_x.items()}
+    for placed, (columns, gates) in zip(row, plan):
+        for index, net in enumerate(columns):
+            column = placed.column(index)
+            strip_vias(top, column)
+            top.square("via2", column.center().x, buses_n[net], 0.2)
+        for index, net in enumerate(gates):
+            pad = placed.pad(index)
+            x, y = pad.center().x, pad.center().y + 0.05
+            if net == "VSS":
+                top.vline("met1", x, pad.bottom, ring_n[3], 0.29)
+                top.mcon(x, ring_n[3])
+                continue
+            top.via1(x, y)
+            top.vline("met2", x, y, gate_buses[net], 0.32)
+            top.via2(x, gate_buses[net])
+            reach[net].append(x)
+    for net, y in buses_n.items():
+        top.hline("met3", left, right, y, 0.8)
+    for x in (ring_n[0], ring_n[2]):
+        top.hline("met3", x - 0.2, left if x < 0 else right, buses_n["VSS"], 0.8)
+        top.stack(x, buses_n["VSS"], "li", "met3")
+    for net, y in gate_buses.items():
+        top.hline("met3", min(reach[net]) - 0.25, max(reach[net]) + 0.25, y, 0.5)
+
+    # ------------------------------------------------------------ PMOS row
+    loss = devices["loss_row"]
+    drains = loss_drains()
+    centre_column = loss.columns[2 * (len(drains) // 2) + 1]
+    nt_y = gate_buses["GXA"] + 1.1
+    prow = Placed(top, loss, -centre_column.center().x, 0, bottom=nt_y + 1.0)
+    p_bottom = prow.diff.bottom
+    buses_p = {"VDD": p_bottom + 3.35, "X": p_bottom + 2.0, "XB": p_bottom + 0.65}
+    for index, column in enumerate(prow.columns):
+        net = "VDD" if index % 2 == 0 else drains[index // 2]
+        strip_vias(top, column)
+        if net == "NT":
+            top.vline("met2", column.center().x, nt_y, column.bottom, 0.32)
+            top.stack(column.center().x, nt_y, "met2", "met4")
+        else:
+            top.square("via2", column.center().x, buses_p[net], 0.2)
+    ring_p = prow.ring
+    for net, y in buses_p.items():
+        top.hline("met3", prow.diff.left, prow.diff.right, y, 0.9)
+    for x in (ring_p.left + 0.085, ring_p.right - 0.085):
+        top.hline("met3", x, prow.diff.left if x < 0 else prow.diff.right, buses_p["VDD"], 0.9)
+        top.stack(x, buses_p["VDD"], "li", "met3")
+
+    # gate bars round the row, both ends
+    pads = list(prow.pads.values())
+    bars = []
+    for above in (True, False):
+        side = [pad for pad in pads if (pad.bottom > prow.diff.top) == above]
+        y = side[0].center().y
+        bars.append(y)
+        top.hline("met1", ring_p.left - 1.2, ring_p.right + 1.2, y, side[0].height())
+    for x in (ring_p.left - 1.05, ring_p.right + 1.05):
+        top.vline("met1", x, min(bars) - 0.115, max(bars) + 0.115, 0.3)
+    top.label("met1", "VBPL", ring_p.left - 1.05, (bars[0] + bars[1]) / 2)
+
+    # ------------------------------------------------------------ coupling caps
+    coupling = devices["coupling"]
+    caps_up = ring_p.top + 2.2
+    caps_down = ring_n[1] - 2.5
+    caps = {}
+    for name, orientation, edge, vertical_place in (
+            ("XCXA", db.DTrans.R0, {"right": -strip_x + 0.24}, {"bottom": caps_up}),
+            ("XCXB", db.DTrans.M90, {"left": strip_x - 0.24}, {"bottom": caps_up}),
+            ("XCSA", db.DTrans.R0, {"right": -strip_x + 0.24}, {"top": caps_down}),
+            ("XCSB", db.DTrans.M90, {"left": strip_x - 0.24}, {"top": caps_down})):
+        caps[name] = Placed(top, coupling, orientation=orientation, **edge, **vertical_place)
+    for name in caps:
+        plate, strip = caps[name].met4[0], caps[name].met4[1]
+        caps[name].plate, caps[name].strip = plate, strip
+
+    # bottom plates: X and XB up from the NMOS row, SA and SB down
+    for net, cap, start in (("XB", "XCXA", buses_n["XB"]), ("X", "XCXB", buses_n["XB"])):
+        x = caps[cap].strip.center().x
+        top.vline("met4", x, start, caps[cap].strip.bottom + 0.3, vertical)
+        top.via3(x, buses_n[net])
+        top.via3(x, buses_p[net])
+    for net, cap, start in (("SB", "XCSA", buses_n["SB"]), ("SA", "XCSB", buses_n["SB"])):
+        x = caps[cap].strip.center().x
+        top.vline("met4", x, caps[cap].strip.top - 0.3, start, vertical)
+        top.via3(x, buses_n[net])
+    top.label("met4", "X", caps["XCXB"].strip.center().x, (buses_p["X"] + buses_n["X"]) / 2)
+
+    # top plates: gate buses to the plates' near edges
+    for net, cap in (("GXA", "XCXA"), ("GXB", "XCXB")):
+        top.vline("met4", gate_x[net], gate_buses["GXB"], caps[cap].plate.bottom + 0.5, vertical)
+        top.via3(gate_x[net], gate_buses[net])
+    for net, cap in (("GSA", "XCSA"), ("GSB", "XCSB")):
+        top.vline("met4", gate_x[net], caps[cap].plate.top - 0.5, gate_buses["GSA"], vertical)
+        top.via3(gate_x[net], gate_buses[net])
+
+    # ------------------------------------------------------------ small caps and resistors
+    top_row = caps["XCXA"].bbox.top + 2.0
+    bottom_row = caps["XCSA"].bbox.bottom - 2.0
+    vss_top, vdd_top = top_row + 14.0, top_row + 15.5
+    nt_rail, vss_bottom = bottom_row - 10.0, bottom_row - 12.0
+
+    def small_cap(device, line_x, mirrored, above):
+        """A small MIM whose top plate reaches over a strip's line, bottom plate to VSS."""
+        where = {"bottom": top_row} if above else {"top": bottom_row}
+        overlap = 0.6 + device.bbox.right - device.met4[0].right
+        if mirrored:
+            placed = Placed(top, device, orientation=db.DTrans.M90, left=line_x - overlap, **where)
+        else:
+            placed = Placed(top, device, right=line_x + overlap, **where)
+        plate, strip = placed.met4[0], placed.met4[1]
+        vss = vss_x if mirrored else -vss_x
+        top.hline("met4", min(strip.center().x, vss), max(strip.center().x, vss), strip.center().y, 0.8)
+        return plate
+
+    port_plates = {}
+    for net, cap, mirrored in (("XB", "XCXA", False), ("X", "XCXB", True)):
+        x = caps[cap].strip.center().x
+        plate = small_cap(devices["port_cap"], x, mirrored, True)
+        top.vline("met4", x, caps[cap].strip.top - 0.3, plate.bottom + 0.5, vertical)
+        port_plates[net] = plate
+    for net, cap, mirrored in (("SB", "XCSA", False), ("SA", "XCSB", True)):
+        x = caps[cap].strip.center().x
+        plate = small_cap(devices["node_cap"], x, mirrored, False)
+        top.vline("met4", x, plate.top - 0.5, caps[cap].strip.bottom + 0.3, vertical)
+
+    def horizontal_resistor(device, inner_x, mirrored, y_edge, above):
+        orientation = db.DTrans.R270 if mirrored else db.DTrans.R90
+        where = {"bottom": y_edge} if above else {"top": y_edge}
+        placed = (Placed(top, device, orientation=orientation, left=inner_x, **where) if mirrored else
+                  Placed(top, device, orientation=orientation, right=inner_x, **where))
+        ends = sorted(placed.met1, key=lambda box: abs(box.center().x))
+        ring = placed.ring
+        tie = (ring.left + 0.085, ring.top - 0.085) if above else (ring.left + 0.085, ring.bottom + 0.085)
+        if mirrored:
+            tie = (ring.right - 0.085, tie[1])
+        return ends[0], ends[1], tie
+
+    def supply(x, y, rail_y, net_layer="met4"):
+        top.stack(x, y, "met1", "met4")
+        top.vline("met4", x, min(y, rail_y), max(y, rail_y), vertical)
+        top.via3(x, rail_y)
+
+    def ring_tie(point, rail_y):
+        x, y = point
+        top.stack(x, y, "li", "met2")
+        top.vline("met2", x, min(y, rail_y), max(y, rail_y), 0.32)
+        top.via2(x, rail_y)
+
+    for sign, mirrored in ((-1, False), (1, True)):
+        cross, sense = caps["XCXA" if sign < 0 else "XCXB"], caps["XCSA" if sign < 0 else "XCSB"]
+
+        # loss share beside the port cap, plate to VDD
+        plate = port_plates["XB" if sign < 0 else "X"]
+        edge = plate.left if sign < 0 else plate.right
+        inner, outer, tie = horizontal_resistor(devices["loss_res"], edge + sign * 2.0, mirrored, top_row, True)
+        top.stack(inner.center().x, inner.center().y, "met1", "met4")
+        top.hline("met4", min(edge, inner.center().x), max(edge, inner.center().x), inner.center().y, vertical)
+        supply(outer.center().x, outer.center().y, vdd_top)
+        ring_tie(tie, vss_top)
+
+        # gate bias of the cross pair, plate top edge to VDD
+        inner, outer, tie = horizontal_resistor(devices["bias_res"], sign * (strip_x + 4.0), mirrored,
+                                                top_row + 10.0, True)
+        top.stack(outer.center().x, outer.center().y, "met1", "met4")
+        top.vline("met4", outer.center().x, cross.plate.top - 0.5, outer.center().y, vertical)
+        supply(inner.center().x, inner.center().y, vdd_top)
+        ring_tie(tie, vss_top)
+
+        # gate bias of the sense pair, plate bottom edge to NT
+        inner, outer, tie = horizontal_resistor(devices["bias_res"], sign * (strip_x + 4.0), mirrored,
+                                                bottom_row, False)
+        top.stack(outer.center().x, outer.center().y, "met1", "met4")
+        top.vline("met4", outer.center().x, outer.center().y, sense.plate.bottom + 0.5, vertical)
+        top.stack(inner.center().x, inner.center().y, "met1", "met3")
+        top.vline("met3", inner.center().x, nt_rail, inner.center().y, 0.5)
+        ring_tie(tie, vss_bottom)
+
+    # ------------------------------------------------------------ tail diode
+    tail = devices["tail"]
+    drain = tail.columns[1]
+    placed = Placed(top, tail, -drain.center().x, 0, top=bottom_row)
+    top.stack(0, placed.column(1).center().y, "met1", "met4")
+    source = placed.column(0)
+    ring = placed.ring
+    top.vline("met1", source.center().x, source.top - 0.5, ring.top - 0.085, 0.29)
+    top.mcon(source.center().x, ring.top - 0.085)
+    pad = placed.pad()
+    top.via1(pad.center().x, pad.center().y)
+    top.vline("met2", pad.center().x, nt_rail, pad.center().y, 0.32)
+    top.via2(pad.center().x, nt_rail)
+    ring_tie((ring.right - 0.085, ring.bottom + 0.085), vss_bottom)
+    top.vline("met4", 0, nt_rail, nt_y, vertical)
+    top.via3(0, nt_rail)
+
+    # ------------------------------------------------------------ rails
+    width = caps["XCXB"].bbox.right
+    top.hline("met3", -width, width, vss_top, 1.0)
+    top.hline("met3", -width, width, vdd_top, 1.0)
+    top.hline("met3", -width, width, nt_rail, 0.6)
+    top.hline("met3", -width, width, vss_bottom, 1.0)
+    for sign in (-1, 1):
+        top.vline("met4", sign * vss_x, vss_bottom, vss_top, vertical)
+        for y in (vss_bottom, vss_top, buses_n["VSS"]):
+            top.via3(sign * vss_x, y)
+    top.vline("met4", 0, buses_p["VDD"], vdd_top, vertical)
+    top.via3(0, buses_p["VDD"])
+    top.via3(0, vdd_top)
+    top.label("met3", "VDD", -width + 1.0, vdd_top)
+    top.label("met3", "VSS", -width + 1.0, vss_bottom)
+    return top
+
+
+# ==========================================================================
 # Main
 # ==========================================================================
 def dac_devices():
@@ -541,6 +883,19 @@ def dac_devices():
         "cascode_p": mos("pfet", CASCODE_PB, guard=1, topc=0),
         "cascode_diode": mos("nfet", CASCODE_DIODE, guard=1, topc=0),
         "bypass": ("sky130_fd_pr__cap_mim_m3_1", BYPASS_MIM),
+    }
+
+
+def ai_devices():
+    return {
+        "loss_row": mos("pfet", LOSS_P | {"nf": 2 * LOSS_FINGERS + MIRROR_FINGERS}, guard=1),
+        "pair_segment": mos("nfet", PAIR_N | {"nf": 2}, guard=0, botc=0),
+        "tail": mos("nfet", TAIL_N, guard=1, topc=0),
+        "coupling": ("sky130_fd_pr__cap_mim_m3_1", COUPLING_MIM),
+        "node_cap": ("sky130_fd_pr__cap_mim_m3_1", NODE_MIM),
+        "port_cap": ("sky130_fd_pr__cap_mim_m3_1", PORT_MIM),
+        "loss_res": resistor(LOSS_RES),
+        "bias_res": resistor(BIAS_RES),
     }
 
 
@@ -562,6 +917,11 @@ def main():
         layout.dbu = 0.001
         devices = generate_devices(layout, dac_devices(), args.output / "devices_dac")
         write(layout, draw_dac(layout, devices), args.output / "lna_dac.gds")
+    if "lna_ai" in args.cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        devices = generate_devices(layout, ai_devices(), args.output / "devices_ai")
+        write(layout, draw_ai(layout, devices), args.output / "lna_ai.gds")
 
 
 if __name__ == "__main__":
