@@ -4,17 +4,26 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit signoff pending crossings plots clean
+.PHONY: sparam test unit layout layout-plots signoff pending crossings plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
 	signoff sim signoff/lna.toml sparam --corner tt
 
 # what CI runs
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+# drawn lna_dac and lna_ai, into build/layout
+layout:
+	$(PYTHON) layout/lna_layout.py
+
+# pictures of the drawn cells for the datasheet
+layout-plots: layout
+	$(PYTHON) layout/plot_layout.py build/layout/lna_dac.gds doc/layout_lna_dac.png
+	$(PYTHON) layout/plot_layout.py build/layout/lna_ai.gds doc/layout_lna_ai.png
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

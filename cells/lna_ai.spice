@@ -15,8 +15,10 @@ XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
 * The triode conductance grows faster with the DAC current than gm does,
 * so a poly share in parallel keeps G/gm near flat over the code range.
 * The two together are sized for G/gm of 1.2 at code 0 at fs, 1.9 V, -20 C.
-XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=4 l=4
-XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=4 l=4
+* 2.85 um is the nearest width that the kit draws, and 2.5 um long gives
+* the 428 ohm at tt that 4 by 4 um gave.
+XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
 
 * cross pair, negative conductance at X and XB
 * L of 0.5 um keeps gm close to square law, so the trim span stays wide.
