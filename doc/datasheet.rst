@@ -52,8 +52,9 @@ The figures are for the conditions in this table.
 
 The rows below are the specification's, with the worst value over each row's
 points. They come from ``signoff run signoff/lna.toml`` on these sources,
-simulated from the schematic with estimated wire loads, on 2026-12-24. No
-block is drawn or extracted yet, and the Verilog-A model is not built.
+simulated from the schematic with estimated wire loads, on 2026-12-24.
+lna_ai and lna_dac are drawn (section 6), but these rows do not simulate
+their extraction yet, and the Verilog-A model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +182,123 @@ an .op of the sparam testbench on the same sources (schematic).
      - 0.640 V
      - 0.519 V
 
-6. Known limitations
+6. Layout
+=========
+
+lna_ai and lna_dac are drawn by a klayout.db script (``make layout``)
+around transistors, MIMs and res_high_po resistors from Magic's own device
+generator. The DAC unit cell is drawn once and stepped into 13 rows of 10,
+each row mirrored on the one below so that neighbours share their VDD or
+VSS rail. The edge ring and two inner corners hold the 44 dummies. The
+other sites are paired through the array centre and dealt out from the
+centre outwards, so the base units and each bit have their centroid on the
+centre and a share of every radius. A unit reaches its code line, VBN,
+VCAS and VBPL through vias to metal-3 tracks that run along each row.
+
+In lna_ai the 40 loss fingers and the 2 fingers of the tail mirror share one
+PMOS diffusion, with the drains of X and XB in ABBA order about the mirror.
+The four NMOS of the pairs are 12 segments of two fingers, each a sense
+finger with the cross finger stacked on it, in ABBA order and with a dummy
+segment at each end. Each side's coupling MIMs and gate bias resistors are
+the mirror image of the other side's.
+
+The drawn cells are summarised in this table. The figures come from
+``signoff run signoff/lna_core.toml`` on these sources (extracted layout,
+capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Devices
+     - DRC and LVS
+     - Wiring capacitance
+   * - lna_dac
+     - 91.4 x 122.5 um
+     - 1047 MOS, 1 MIM
+     - clean, match
+     - 2790 fF
+   * - lna_ai
+     - 79.4 x 117.6 um
+     - 71 MOS, 6 MIM, 6 resistors
+     - clean, match
+     - 682 fF
+
+The extraction adds the capacitances in this table to the nodes of lna_ai
+and to VBPL. X, XB, SA and SB each carry the metal-3 bottom plate of a
+coupling MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To VSS
+     - To VDD
+     - Largest to another node
+     - Total
+   * - X
+     - 35.4 fF
+     - 26.5 fF
+     - 79.7 fF to GXB
+     - 163.9 fF
+   * - XB
+     - 32.7 fF
+     - 24.7 fF
+     - 80.1 fF to GXA
+     - 158.7 fF
+   * - SA
+     - 28.1 fF
+     - 0 fF
+     - 79.3 fF to GSB
+     - 123.3 fF
+   * - SB
+     - 30.3 fF
+     - 0 fF
+     - 79.3 fF to GSA
+     - 125.6 fF
+   * - GXA
+     - 9.5 fF
+     - 0.2 fF
+     - 80.1 fF to XB
+     - 99.9 fF
+   * - GXB
+     - 8.7 fF
+     - 0.1 fF
+     - 79.7 fF to X
+     - 99.8 fF
+   * - GSA
+     - 9.6 fF
+     - 0 fF
+     - 79.3 fF to SB
+     - 99.4 fF
+   * - GSB
+     - 9.4 fF
+     - 0 fF
+     - 79.3 fF to SA
+     - 97.8 fF
+   * - VBPL in lna_ai
+     - 2.7 fF
+     - 11.9 fF
+     - 2.9 fF to XB
+     - 20.8 fF
+   * - VBPL in lna_dac
+     - 33.0 fF
+     - 127.8 fF
+     - 152.7 fF to VCAS
+     - 515.7 fF
+
+About 80 fF is extracted between the two plates of each coupling MIM on top
+of the MIM itself, equal on the four of them. X carries 62 fF to the rails,
+where the schematic allows 25 fF for its bottom plate and wiring, so the
+resonance will sit lower than on the schematic until the port MIMs are cut
+again.
+
+.. image:: layout_lna_dac.png
+
+.. image:: layout_lna_ai.png
+
+7. Known limitations
 ====================
 
 The loaded Q of the active inductor is about 1, not the 3 planned, so the S21

@@ -128,3 +128,46 @@ that state while staying on. The start-up device now pulls B to ground and
 its sense NMOS is twice as wide. The reference then starts from a supply
 ramp and from .op at every corner, supply and temperature, giving 14.5 to
 28.6 uA (a ramp and .op of the reference with lna_bias, 30 points).
+
+3. Layout
+=========
+
+3.1 Fourteen dummies could not ring the DAC array
+-------------------------------------------------
+The netlist carried 14 dummy units, but a ring round the 86 active units
+needs 42 or more. The array is 11 by 8 inside a ring of 42 dummies, and
+the two inner sites left over are dummies at opposite corners, so the
+netlist now has 44.
+
+3.2 Loss resistors at a width the kit does not draw
+---------------------------------------------------
+XRLA and XRLB were 4 um wide, and LVS compares the resistors' width and
+length, while Magic's generator draws res_high_po only at 0.35, 0.69,
+1.41, 2.85 and 5.73 um. They are 2.85 um wide and 2.5 um long, which gives
+the same 428 ohm at tt (ngspice, tt).
+
+3.3 Tail node shorted to VSS
+----------------------------
+The first lna_ai LVS found NT merged with VSS. The guard ring ties of the
+tail diode and the sense pair's bias resistors ran on metal 3 down to the
+VSS rail and crossed the NT rail on the same layer. The ring ties now run
+on metal 2.
+
+3.4 Rule errors of the first drawing
+------------------------------------
+Magic's devices placed side by side left their nsdm 0.25 um apart, so one
+implant now covers each row. Gate pads that are joined in li fell under
+the metal-1 minimum area and were widened. A via2 at the end of a metal-2
+line lacked the 0.085 um enclosure on two adjacent sides, and lone metal-3
+pads in via stacks were under 0.24 um2, so those pads are larger. Via
+centres on a half grid point rounded to 0.145 or 0.155 um cuts, so the
+centre is put on the 5 nm grid before the edges are drawn.
+
+3.5 X loaded more than the schematic allows
+-------------------------------------------
+The extracted X carries 35 fF to VSS and 27 fF to VDD, against the 25 fF
+that the schematic allows for the coupling MIM's bottom plate and wiring
+(signoff run signoff/lna_core.toml, extracted layout). This is open: the
+port MIMs have not been cut for it, and the locked rows do not simulate
+the extraction yet.
+

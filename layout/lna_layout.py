@@ -26,11 +26,11 @@ UNIT_SOURCE    = dict(w=0.72, l=0.5)     # XMCS and XMCC, one series stack
 UNIT_SWITCH    = dict(w=0.42, l=0.15)    # XMSO, XMSD, XMIN1, XMIN2
 UNIT_DRIVER_P  = dict(w=0.84, l=0.15)    # XMIP1, XMIP2
 
-# DAC bias
-DIODE_VBPL     = dict(w=4, l=0.2, nf=2)  # XMPD, per finger
-CASCODE_NB     = dict(w=0.6, l=0.5, nf=2)  # XMNB, per finger
-CASCODE_PB     = dict(w=2, l=1, nf=1)    # XMPB and XMPC
-CASCODE_DIODE  = dict(w=0.42, l=1.6, nf=1)  # XMNC
+# DAC bias, two-finger devices drawn as two single fingers
+DIODE_VBPL     = dict(w=4, l=0.2)        # XMPD, each finger
+CASCODE_NB     = dict(w=0.6, l=0.5)      # XMNB, each finger
+CASCODE_PB     = dict(w=2, l=1)          # XMPB and XMPC
+CASCODE_DIODE  = dict(w=0.42, l=1.6)     # XMNC
 BYPASS_MIM     = dict(w=30, l=30)        # XCBP
 
 # Active inductor
@@ -41,8 +41,7 @@ PAIR_N         = dict(w=6, l=0.5)        # XMXA, XMXB, XMSA, XMSB, per finger
 PAIR_FINGERS   = 6                       # each of the four
 TAIL_N         = dict(w=6.3, l=0.5)      # XMNT
 COUPLING_MIM   = dict(w=30, l=30)        # XCXA, XCXB, XCSA, XCSB
-NODE_MIM       = dict(w=3, l=3)          # XCSN, XCSP
-PORT_MIM       = dict(w=7.5, l=7.5)      # XCPA, XCPB
+PORT_MIM       = dict(w=6.6, l=6.6)      # XCPA, XCPB
 LOSS_RES       = dict(w=2.85, l=2.5)     # XRLA, XRLB
 BIAS_RES       = dict(w=0.35, l=22)      # XRXA, XRXB, XRSA, XRSB
 
@@ -252,10 +251,12 @@ def mos(kind, size, **extra):
 # DAC unit cell
 # ==========================================================================
 class UnitCell:
-    """lna_dac_cell with programmable met2 pin strips.
+    """lna_dac_cell with its inputs and output on met2 pin strips.
 
     The cell is drawn for rows that are mirrored in turn, so VSS sits on the
     bottom edge and VDD on the top edge, each rail shared with the next row.
+    A strip reaches its net through a via that the array draws, to a met3
+    track or to a rail, so one cell serves base, bit and dummy units.
     """
 
     WIDTH = 7.6
@@ -305,10 +306,6 @@ class UnitCell:
         canvas.box("nsdm", inverter_x[0] - 0.125, 1.0 - 0.125, stack_x + stack.diff.right + 0.125, 1.0 + stack.diff.height() + 0.125)
         canvas.box("psdm", inverter_x[0] + shift + driver.diff.left - 0.125, driver_y + driver.diff.bottom - 0.125,
                    inverter_x[1] + shift + driver.diff.right + 0.125, driver_y + driver.diff.top + 0.125)
-
-        def column(device, origin, index, y=0.0):
-            box = device.columns[index]
-            return origin[0] + box.center().x, origin[1] + box, box
 
         n_col = lambda x, index: (x + switch.columns[index].center().x)
         n_bottom, n_top = 1.0, 1.0 + switch.diff.height()
@@ -753,15 +750,15 @@ def draw_ai(layout, devices):
         top.vline("met4", gate_x[net], caps[cap].plate.top - 0.5, gate_buses["GSA"], vertical)
         top.via3(gate_x[net], gate_buses[net])
 
-    # ------------------------------------------------------------ small caps and resistors
+    # ------------------------------------------------------------ port caps and resistors
     top_row = caps["XCXA"].bbox.top + 2.0
     bottom_row = caps["XCSA"].bbox.bottom - 2.0
     vss_top, vdd_top = top_row + 14.0, top_row + 15.5
     nt_rail, vss_bottom = bottom_row - 10.0, bottom_row - 12.0
 
-    def small_cap(device, line_x, mirrored, above):
+    def small_cap(device, line_x, mirrored):
         """A small MIM whose top plate reaches over a strip's line, bottom plate to VSS."""
-        where = {"bottom": top_row} if above else {"top": bottom_row}
+        where = {"bottom": top_row}
         overlap = 0.6 + device.bbox.right - device.met4[0].right
         if mirrored:
             placed = Placed(top, device, orientation=db.DTrans.M90, left=line_x - overlap, **where)
@@ -775,13 +772,9 @@ def draw_ai(layout, devices):
     port_plates = {}
     for net, cap, mirrored in (("XB", "XCXA", False), ("X", "XCXB", True)):
         x = caps[cap].strip.center().x
-        plate = small_cap(devices["port_cap"], x, mirrored, True)
+        plate = small_cap(devices["port_cap"], x, mirrored)
         top.vline("met4", x, caps[cap].strip.top - 0.3, plate.bottom + 0.5, vertical)
         port_plates[net] = plate
-    for net, cap, mirrored in (("SB", "XCSA", False), ("SA", "XCSB", True)):
-        x = caps[cap].strip.center().x
-        plate = small_cap(devices["node_cap"], x, mirrored, False)
-        top.vline("met4", x, plate.top - 0.5, caps[cap].strip.bottom + 0.3, vertical)
 
     def horizontal_resistor(device, inner_x, mirrored, y_edge, above):
         orientation = db.DTrans.R270 if mirrored else db.DTrans.R90
@@ -795,7 +788,7 @@ def draw_ai(layout, devices):
             tie = (ring.right - 0.085, tie[1])
         return ends[0], ends[1], tie
 
-    def supply(x, y, rail_y, net_layer="met4"):
+    def supply(x, y, rail_y):
         top.stack(x, y, "met1", "met4")
         top.vline("met4", x, min(y, rail_y), max(y, rail_y), vertical)
         top.via3(x, rail_y)
@@ -878,8 +871,8 @@ def dac_devices():
         "unit_source": mos("nfet", UNIT_SOURCE | {"nf": 2}, guard=0, botc=0),
         "unit_switch": mos("nfet", UNIT_SWITCH, guard=0, botc=0),
         "unit_driver": mos("pfet", UNIT_DRIVER_P, guard=0, topc=0),
-        "diode_vbpl": mos("pfet", DIODE_VBPL | {"nf": 1}, guard=1, topc=0),
-        "cascode_n": mos("nfet", CASCODE_NB | {"nf": 1}, guard=1, topc=0),
+        "diode_vbpl": mos("pfet", DIODE_VBPL, guard=1, topc=0),
+        "cascode_n": mos("nfet", CASCODE_NB, guard=1, topc=0),
         "cascode_p": mos("pfet", CASCODE_PB, guard=1, topc=0),
         "cascode_diode": mos("nfet", CASCODE_DIODE, guard=1, topc=0),
         "bypass": ("sky130_fd_pr__cap_mim_m3_1", BYPASS_MIM),
@@ -892,7 +885,6 @@ def ai_devices():
         "pair_segment": mos("nfet", PAIR_N | {"nf": 2}, guard=0, botc=0),
         "tail": mos("nfet", TAIL_N, guard=1, topc=0),
         "coupling": ("sky130_fd_pr__cap_mim_m3_1", COUPLING_MIM),
-        "node_cap": ("sky130_fd_pr__cap_mim_m3_1", NODE_MIM),
         "port_cap": ("sky130_fd_pr__cap_mim_m3_1", PORT_MIM),
         "loss_res": resistor(LOSS_RES),
         "bias_res": resistor(BIAS_RES),
