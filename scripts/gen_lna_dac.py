@@ -5,7 +5,7 @@
 """Write the 5-bit current-steering trim DAC as a flat SPICE subcircuit.
 
 The unit cell below is hand-written. The array of 24 base cells, 62 binary
-cells (two a step of the code) and 14 dummies is typed out here so that no
+cells (two a step of the code) and 44 dummies is typed out here so that no
 instance carries m=.
 """
 
@@ -15,6 +15,7 @@ from pathlib import Path
 BASE_UNITS = 24
 BITS = 5
 UNITS_PER_STEP = 2
+# the drawn ring round the 11 by 8 inside, and two inner corners
 DUMMIES = 44
 
 BANNER = """\
