@@ -11,12 +11,12 @@ XMLA   X     VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
 XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
 + ad=11.6 as=12.76 pd=85.8 ps=94.38
 
-* fixed loss share, 430 ohm
+* fixed loss share, 370 ohm
 * The triode conductance grows faster with the DAC current than gm does,
 * so a poly share in parallel keeps G/gm near flat over the code range.
 * The two together are sized for G/gm of 1.2 at code 0 at fs, 1.9 V, -20 C.
-XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.1
+XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2.85 l=2.1
 
 * cross pair, negative conductance at X and XB
 * L of 0.5 um keeps gm close to square law, so the trim span stays wide.
@@ -46,18 +46,19 @@ XRXB   GXB   VDD   VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSA   GSA   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSB   GSB   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 
-* port capacitance, sets the resonance with the gyrator inductance
-* Drawn, each of X, XB, SA and SB carries the metal-3 bottom plate of a
-* coupling MIM (about 17 fF) and its wiring, an estimated 25 fF at X and
-* 22 fF at SA.  The port MIMs are cut by that much and the 18 fF MIMs that
-* stood at SA and SB are left out, so the trim range keeps its centre.
-XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+* port capacitance
+* The drawn layout puts 62 fF of bottom plates and wiring on X and 37 fF on
+* SA, which moved every trim code up by about 13 (extracted, sparam). The
+* port MIMs are cut to 3 um, the smallest that the layout draws clean.
+XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* tail mirror, 5.7 times the DAC current per side
+* tail mirror, 6.8 times the DAC current per side
+* Raised from 5.7 with the drawn load, so ss_cold trims below code 28 and
+* ff_hot above code 3. The loss share above was cut with it to hold G/gm.
 XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 nf=1
-+ ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 nf=1
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 .ends lna_ai

@@ -39,10 +39,10 @@ LOSS_FINGERS   = 20                      # XMLA and XMLB each
 MIRROR_FINGERS = 2                       # XMPM
 PAIR_N         = dict(w=6, l=0.5)        # XMXA, XMXB, XMSA, XMSB, per finger
 PAIR_FINGERS   = 6                       # each of the four
-TAIL_N         = dict(w=6.3, l=0.5)      # XMNT
+TAIL_N         = dict(w=5.3, l=0.5)      # XMNT
 COUPLING_MIM   = dict(w=30, l=30)        # XCXA, XCXB, XCSA, XCSB
-PORT_MIM       = dict(w=6.6, l=6.6)      # XCPA, XCPB
-LOSS_RES       = dict(w=2.85, l=2.5)     # XRLA, XRLB
+PORT_MIM       = dict(w=3, l=3)      # XCPA, XCPB
+LOSS_RES       = dict(w=2.85, l=2.1)     # XRLA, XRLB
 BIAS_RES       = dict(w=0.35, l=22)      # XRXA, XRXB, XRSA, XRSB
 
 # DAC array, edge ring of dummies included
