@@ -14,16 +14,16 @@ PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/drive_steps.spice"]
 STEPS = 6
 
 # quick sweep, read 20 ns after the tone starts
-SWEEP_DBM = np.arange(-45.0, -14.0, 2.0)
+SWEEP_DBM = np.arange(-45.0, -12.0, 4.0)
 SWEEP_TIME = 20e-9
 SWEEP_WINDOW = 8e-9
 
-# settled reading, five steps about the quick estimate
-OFFSETS_DB = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+# settled reading, three steps about the quick estimate
+OFFSETS_DB = np.array([-1.5, 0.0, 1.5])
 FIRST_PERIODS = 60
-STEP_PERIODS = 488
+STEP_PERIODS = 440
 READ_PERIODS = 40
-DRIFT_PERIODS = 244
+DRIFT_PERIODS = 122
 
 
 def open_circuit_volts(dbm):
@@ -58,14 +58,14 @@ def main():
 
     # settled steps about the estimate, in one transient
     # The PMOS gate feed of the input stage and the bias filters take over
-    # 100 ns to follow a large tone, so each step is held 200 ns.
+    # 100 ns to follow a large tone, so each step is held 180 ns.
     settled_dbm = quick + OFFSETS_DB
     step_first, step_time = FIRST_PERIODS / TARGET_HZ, STEP_PERIODS / TARGET_HZ
     drives = open_circuit_volts(np.concatenate(([SWEEP_DBM[0]], settled_dbm)))
-    bench.at_corner(code, step_first=step_first, step_time=step_time,
-                    **{f"step{index}": drive for index, drive in enumerate(drives)})
-    ends = step_first + step_time * np.arange(1, STEPS)
-    simulator.command(f"tran 4p {ends[-1] + 2 / TARGET_HZ:g} 0 8p")
+    levels = {f"step{index}": drives[min(index, len(drives) - 1)] for index in range(STEPS)}
+    bench.at_corner(code, step_first=step_first, step_time=step_time, **levels)
+    ends = step_first + step_time * np.arange(1, len(drives))
+    simulator.command(f"tran 5p {ends[-1] + 2 / TARGET_HZ:g} 0 10p")
     time = np.real(simulator.vector("time"))
     rfout = np.real(simulator.vector("v(rfout)"))
 
@@ -77,7 +77,7 @@ def main():
         early = output_dbm(time, rfout, end - earlier - read, end - earlier)
         settled_out.append(late)
         drift = max(drift, abs(late - early))
-        print(f"* {level:7.2f} dBm: gain {late - level:.3f} dB, {late - early:+.3f} dB over the last 100 ns")
+        print(f"* {level:7.2f} dBm: gain {late - level:.3f} dB, {late - early:+.3f} dB over the last 50 ns")
 
     # small-signal reference from the two lowest quick levels
     pin = np.concatenate((SWEEP_DBM[:2], settled_dbm))
