@@ -187,12 +187,15 @@ an .op of the sparam testbench on the same sources (schematic).
 
 lna_ai and lna_dac are drawn by a klayout.db script (``make layout``)
 around transistors, MIMs and res_high_po resistors from Magic's own device
-generator. The DAC unit cell is drawn once and stepped into 13 rows of 10,
-each row mirrored on the one below so that neighbours share their VDD or
-VSS rail. The edge ring and two inner corners hold the 44 dummies. The
-other sites are paired through the array centre and dealt out from the
-centre outwards, so the base units and each bit have their centroid on the
-centre and a share of every radius. A unit reaches its code line, VBN,
+generator. The DAC unit cell, 10.1 x 5.6 um, is drawn once and stepped
+into 13 rows of 10, each row mirrored on the one below so that neighbours
+share their VDD or VSS rail. In the unit cell the current source XMCS
+(1.5/2.37 um) and its cascode XMCC (0.72/0.5 um) differ in width, so they
+are two devices side by side in the NMOS row, joined by NS in metal 1.
+The edge ring and two inner corners hold the 44 dummies. The other sites
+are paired through the array centre and dealt out from the centre
+outwards, so the base units and each bit have their centroid on the centre
+and a share of every radius. A unit reaches its code line, VBN,
 VCAS and VBPL through vias to metal-3 tracks that run along each row.
 
 In lna_ai the 40 loss fingers and the 2 fingers of the tail mirror share one
@@ -202,9 +205,15 @@ finger with the cross finger stacked on it, in ABBA order and with a dummy
 segment at each end. Each side's coupling MIMs and gate bias resistors are
 the mirror image of the other side's.
 
-The drawn cells are summarised in this table. The figures come from
-``signoff run signoff/lna_core.toml`` on these sources (extracted layout,
-capacitance only).
+The drawn cells are summarised in this table. The figures come from the
+extracted layout (Magic, capacitance only) of these sources, by
+``make layout`` and then
+``signoff run signoff/lna_core.toml --only drc,lvs,pex,faults -j 2``:
+the size is the cell's bounding box (lna_dac.area_um2 = 14264 um2), the
+wiring capacitance is the pex figure CELL.wiring_fF, and the devices are
+counted in build/signoff/lna_core/netlists/CELL.spice, each finger of
+XMPD and XMNB as one device (LVS merges those and compares 1046 in
+lna_dac).
 
 .. list-table::
    :header-rows: 1
@@ -215,19 +224,21 @@ capacitance only).
      - DRC and LVS
      - Wiring capacitance
    * - lna_dac
-     - 91.4 x 122.5 um
+     - 116.4 x 122.5 um
      - 1047 MOS, 1 MIM
      - clean, match
-     - 2790 fF
+     - 3287 fF
    * - lna_ai
      - 79.4 x 117.6 um
      - 71 MOS, 6 MIM, 6 resistors
      - clean, match
-     - 682 fF
+     - 677 fF
 
 The extraction adds the capacitances in this table to the nodes of lna_ai
-and to VBPL. X, XB, SA and SB each carry the metal-3 bottom plate of a
-coupling MIM.
+and to VBPL. Each is the sum of the extracted wiring capacitors (Cw) on the
+node in build/signoff/lna_core/netlists/CELL.spice from the same run; the
+device capacitances, the bypass MIM's included, are not in them. X, XB,
+SA and SB each carry the metal-3 bottom plate of a coupling MIM.
 
 .. list-table::
    :header-rows: 1
@@ -283,10 +294,10 @@ coupling MIM.
      - 2.9 fF to XB
      - 20.8 fF
    * - VBPL in lna_dac
-     - 33.0 fF
-     - 127.8 fF
-     - 152.7 fF to VCAS
-     - 515.7 fF
+     - 37.9 fF
+     - 127.9 fF
+     - 188.2 fF to VCAS
+     - 597.9 fF
 
 About 80 fF is extracted between the two plates of each coupling MIM on top
 of the MIM itself, equal on the four of them. X carries 62 fF to the rails,

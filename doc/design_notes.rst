@@ -171,3 +171,24 @@ that the schematic allows for the coupling MIM's bottom plate and wiring
 port MIMs have not been cut for it, and the locked rows do not simulate
 the extraction yet.
 
+3.6 DAC unit cell redrawn for the matched current source
+--------------------------------------------------------
+The unit source XMCS went from 0.72/0.5 um to 1.5/2.37 um for matching,
+while the cascode XMCC stayed 0.72/0.5 um, so the two no longer fit one
+two-finger stack of one width. They are now two single-finger devices side
+by side in the NMOS row, XMCC next to the switches and XMCS at the cell's
+edge, with NS a metal-1 bridge between XMCC's source and XMCS's drain. The
+unit cell grew from 7.6 to 10.1 um wide (5.6 um high as before), so the
+13 by 10 array is 101 um wide instead of 76 um. The cascode bias diode
+XMNC is 2.3 um long instead of 1.6 um and stays in the bias row under the
+array. The number of devices is unchanged: 1047 MOS and the bypass MIM.
+
+By the extracted layout (``make layout``, then
+``signoff run signoff/lna_core.toml --only drc,lvs,pex,faults -j 2``),
+lna_dac grew from 91.4 x 122.5 um (11200 um2) to 116.4 x 122.5 um
+(14264 um2), and its wiring capacitance from 2790 fF to 3287 fF; the
+metal-3 tracks along each row are a third longer. VBPL carries 597.9 fF
+of wiring instead of 515.7 fF, of which 188.2 fF goes to VCAS (was
+152.7 fF), 127.9 fF to VDD and 37.9 fF to VSS. DRC (the kit's KLayout
+deck and Magic's full rules) is clean, LVS matches uniquely, and the
+dropped-unit fault is still caught by lvs.

@@ -22,7 +22,8 @@ import klayout.db as db
 # Device sizes (um)
 # ==========================================================================
 # DAC unit cell
-UNIT_SOURCE    = dict(w=0.72, l=0.5)     # XMCS and XMCC, one series stack
+UNIT_SOURCE    = dict(w=1.5, l=2.37)     # XMCS, sized for matching
+UNIT_CASCODE   = dict(w=0.72, l=0.5)     # XMCC
 UNIT_SWITCH    = dict(w=0.42, l=0.15)    # XMSO, XMSD, XMIN1, XMIN2
 UNIT_DRIVER_P  = dict(w=0.84, l=0.15)    # XMIP1, XMIP2
 
@@ -30,7 +31,7 @@ UNIT_DRIVER_P  = dict(w=0.84, l=0.15)    # XMIP1, XMIP2
 DIODE_VBPL     = dict(w=4, l=0.2)        # XMPD, each finger
 CASCODE_NB     = dict(w=0.6, l=0.5)      # XMNB, each finger
 CASCODE_PB     = dict(w=2, l=1)          # XMPB and XMPC
-CASCODE_DIODE  = dict(w=0.42, l=1.6)     # XMNC
+CASCODE_DIODE  = dict(w=0.42, l=2.3)     # XMNC
 BYPASS_MIM     = dict(w=30, l=30)        # XCBP
 
 # Active inductor
@@ -257,9 +258,13 @@ class UnitCell:
     bottom edge and VDD on the top edge, each rail shared with the next row.
     A strip reaches its net through a via that the array draws, to a met3
     track or to a rail, so one cell serves base, bit and dummy units.
+
+    The NMOS row holds, left to right, the two inverter NMOS, the two
+    switches, the cascode XMCC and the current source XMCS. XMCC and XMCS
+    differ in width, so they are two devices, joined by NS in metal 1.
     """
 
-    WIDTH = 7.6
+    WIDTH = 10.1
     HEIGHT = 5.6
     RAIL = 0.8
     STRIP = 0.32
@@ -271,7 +276,8 @@ class UnitCell:
     def __init__(self, layout, devices):
         self.canvas = canvas = Canvas(layout, "lna_dac_cell")
         width, height = self.WIDTH, self.HEIGHT
-        stack, switch, driver = devices["unit_source"], devices["unit_switch"], devices["unit_driver"]
+        source, cascode = devices["unit_source"], devices["unit_cascode"]
+        switch, driver = devices["unit_switch"], devices["unit_driver"]
 
         # rails and taps
         canvas.hline("met1", 0, width, 0, self.RAIL)
@@ -291,10 +297,14 @@ class UnitCell:
         base_y = 1.0 - (switch.diff.bottom)
         inverter_x = [0.9, 2.0]
         switch_x = [3.1, 4.2]
-        stack_x = 5.3
+        cascode_x = 5.3
+        source_x = cascode_x + cascode.diff.right + 0.34
         for x in inverter_x + switch_x:
             canvas.place(switch.cell, x, base_y)
-        canvas.place(stack.cell, stack_x, 1.0 - stack.diff.bottom)
+        canvas.place(cascode.cell, cascode_x, 1.0 - cascode.diff.bottom)
+        canvas.place(source.cell, source_x, 1.0 - source.diff.bottom)
+        if source_x + source.diff.right + 0.43 > width + 1e-6:
+            raise SystemExit(f"UnitCell.WIDTH must be {source_x + source.diff.right + 0.43:.2f} um or more")
 
         # PMOS drivers over the inverters, gates aligned
         driver_y = 3.25
@@ -303,7 +313,8 @@ class UnitCell:
             canvas.place(driver.cell, x + shift, driver_y)
 
         # one implant over each row, so the device implants merge
-        canvas.box("nsdm", inverter_x[0] - 0.125, 1.0 - 0.125, stack_x + stack.diff.right + 0.125, 1.0 + stack.diff.height() + 0.125)
+        canvas.box("nsdm", inverter_x[0] - 0.125, 1.0 - 0.125, source_x + source.diff.right + 0.125,
+                   1.0 + max(source.diff.height(), cascode.diff.height(), switch.diff.height()) + 0.125)
         canvas.box("psdm", inverter_x[0] + shift + driver.diff.left - 0.125, driver_y + driver.diff.bottom - 0.125,
                    inverter_x[1] + shift + driver.diff.right + 0.125, driver_y + driver.diff.top + 0.125)
 
@@ -321,8 +332,13 @@ class UnitCell:
         # VSS sources down to the rail
         for x in inverter_x:
             canvas.vline("met1", n_col(x, 0), 0, n_bottom, col_width)
-        stack_cols = [stack_x + box.center().x for box in stack.columns]
-        canvas.vline("met1", stack_cols[2], 0, n_bottom, col_width)
+        cascode_cols = [cascode_x + box.center().x for box in cascode.columns]
+        source_cols = [source_x + box.center().x for box in source.columns]
+        canvas.vline("met1", source_cols[1], 0, n_bottom, col_width)
+
+        # NS: cascode source to current source drain, across the gap
+        ns_bottom, ns_top = n_bottom + 0.1, 1.0 + cascode.diff.height() - 0.1
+        canvas.box("met1", cascode_cols[1], ns_bottom, source_cols[0], ns_top)
 
         # VDD sources up to the rail
         for x in inverter_x:
@@ -336,10 +352,10 @@ class UnitCell:
         for x in (inverter_x[1], switch_x[1]):
             canvas.box("met1", gate_x(x) - 0.145, n_pad_y - 0.115, gate_x(x) + 0.145, n_pad_y + 0.205)
 
-        # NC: stack drain and both switch sources, under the row
+        # NC: cascode drain and both switch sources, under the row
         nc_y = 0.675
-        canvas.hline("met1", n_col(switch_x[0], 0) - col_width / 2, stack_cols[0] + col_width / 2, nc_y, 0.23)
-        for x in (n_col(switch_x[0], 0), n_col(switch_x[1], 0), stack_cols[0]):
+        canvas.hline("met1", n_col(switch_x[0], 0) - col_width / 2, cascode_cols[0] + col_width / 2, nc_y, 0.23)
+        for x in (n_col(switch_x[0], 0), n_col(switch_x[1], 0), cascode_cols[0]):
             canvas.vline("met1", x, nc_y, n_bottom + 0.01, col_width)
 
         # DOFF and DON: inverter drains, NMOS to PMOS on met2
@@ -375,17 +391,16 @@ class UnitCell:
         self.strips = {
             "D": 0.45,
             "OUT": n_col(switch_x[1], 1),
-            "VCAS": stack_x + stack.gates[0].center().x,
-            "VBN": stack_x + stack.gates[1].center().x,
+            "VCAS": cascode_x + cascode.gates[0].center().x,
+            "VBN": source_x + source.gates[0].center().x,
         }
         for x in self.strips.values():
             canvas.vline("met2", x, self.STRIP_GAP, height - self.STRIP_GAP, self.STRIP)
 
         # strips to their devices
         canvas.via1(self.strips["OUT"], drain_y_n)
-        stack_pad_y = 1.0 - stack.diff.bottom + stack.pads[0].center().y
-        for name in ("VCAS", "VBN"):
-            canvas.via1(self.strips[name], stack_pad_y + 0.1)
+        for name, device in (("VCAS", cascode), ("VBN", source)):
+            canvas.via1(self.strips[name], 1.0 - device.diff.bottom + device.pads[0].center().y + 0.1)
         d_y = n_pad_y + 0.05
         canvas.hline("met1", self.strips["D"], gate_x(inverter_x[0]), d_y, 0.32)
         canvas.via1(self.strips["D"], d_y)
@@ -868,7 +883,8 @@ def draw_ai(layout, devices):
 # ==========================================================================
 def dac_devices():
     return {
-        "unit_source": mos("nfet", UNIT_SOURCE | {"nf": 2}, guard=0, botc=0),
+        "unit_source": mos("nfet", UNIT_SOURCE, guard=0, botc=0),
+        "unit_cascode": mos("nfet", UNIT_CASCODE, guard=0, botc=0),
         "unit_switch": mos("nfet", UNIT_SWITCH, guard=0, botc=0),
         "unit_driver": mos("pfet", UNIT_DRIVER_P, guard=0, topc=0),
         "diode_vbpl": mos("pfet", DIODE_VBPL, guard=1, topc=0),
