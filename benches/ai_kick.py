@@ -25,7 +25,7 @@ def main():
     ratios = {}
     for code in CODES:
         bench.at_corner(code)
-        simulator.command(f"tran 5p {RUN_TIME:g} 0 10p")
+        simulator.command(f"tran 5p {RUN_TIME:g} 0 20p")
         time = np.real(simulator.vector("time"))
         ratios[code] = max(transient.ring_ratio(time, np.real(simulator.vector(node)), KICK_AT, LATE_START)
                            for node in ("v(x)", "v(rfout)"))

@@ -46,7 +46,7 @@ def main():
     simulator.command("save v(x) v(p1)")
     ends = step_first + step_time * np.arange(len(drives))
     stop = ends[-1] + 2 / TARGET_HZ
-    simulator.command(f"tran 4p {stop:g} 0 8p")
+    simulator.command(f"tran 10p {stop:g} 0 20p")
     time = np.real(simulator.vector("time"))
     x = np.real(simulator.vector("v(x)"))
     p1 = np.real(simulator.vector("v(p1)"))

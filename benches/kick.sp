@@ -8,7 +8,7 @@ let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  tran 5p 25n 0 10p
+  tran 5p 25n 0 20p
   wrdata kick_{$&code}.data v(xdut.x) v(rfout)
   let code = code + 1
 end

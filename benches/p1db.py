@@ -44,11 +44,13 @@ def main():
     simulator.command("save v(rfout)")
 
     # quick sweep, one constant tone a run
+    # Steps of at most 20 ps, about 20 a period, are enough for the spline and
+    # DFT of tone_amplitude, and a run's time follows its number of steps.
     sweep_out = []
     for level in SWEEP_DBM:
         amplitude = open_circuit_volts(level)
         bench.at_corner(code, **{f"step{index}": amplitude for index in range(STEPS)})
-        simulator.command(f"tran 2p {SWEEP_TIME:g} 0 4p")
+        simulator.command(f"tran 10p {SWEEP_TIME:g} 0 20p")
         time = np.real(simulator.vector("time"))
         sweep_out.append(output_dbm(time, np.real(simulator.vector("v(rfout)")),
                                     SWEEP_TIME - SWEEP_WINDOW, SWEEP_TIME))
@@ -65,7 +67,7 @@ def main():
     levels = {f"step{index}": drives[min(index, len(drives) - 1)] for index in range(STEPS)}
     bench.at_corner(code, step_first=step_first, step_time=step_time, **levels)
     ends = step_first + step_time * np.arange(1, len(drives))
-    simulator.command(f"tran 5p {ends[-1] + 2 / TARGET_HZ:g} 0 10p")
+    simulator.command(f"tran 10p {ends[-1] + 2 / TARGET_HZ:g} 0 20p")
     time = np.real(simulator.vector("time"))
     rfout = np.real(simulator.vector("v(rfout)"))
 

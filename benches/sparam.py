@@ -49,7 +49,7 @@ def main():
 
     # kick at the held code, read at X and RFOUT
     simulator.command("save v(xdut.x) v(rfout)")
-    simulator.command("tran 5p 25n 0 10p")
+    simulator.command("tran 5p 25n 0 20p")
     time = np.real(simulator.vector("time"))
     ratios = [transient.ring_ratio(time, np.real(simulator.vector(node)), KICK_AT, LATE_START)
               for node in ("v(xdut.x)", "v(rfout)")]
