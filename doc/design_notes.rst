@@ -75,7 +75,7 @@ off the DAC cascode. The diode is 8 um wide.
 A 0.6 um unit source gave 2.44 uA instead of 3 uA (narrow-width effect), so
 it is 0.72 um wide. The cascode bias first left the unit source 4 mV above
 VDSAT. The bias diode is 1.6 um long, which sets VCAS near 1.01 V and
-leaves about 80 mV.
+leaves about 80 mV. Both sizes were changed later (notes 1.14 and 1.15).
 
 1.11 Noise figure 6.15 dB with the planned gain split
 -----------------------------------------------------
@@ -96,13 +96,57 @@ peak missed 2.44 GHz by 199 MHz. The DAC now steps two units a code,
 times the DAC current to centre the range. Every corner then trims with
 three codes or more to spare.
 
-1.13 Loaded Q, triode margin and expansion left open
-----------------------------------------------------
+1.13 Loaded Q, triode margin and expansion
+------------------------------------------
 The active inductor's loaded Q is about 1, not 3, because G/gm must stay
 at 1.2 or more at fs and -20 C and is then near 1.4 at tt. The loss PMOS
-keep 0.09 to 0.15 V of Vov - VSD at code 0 against the 0.2 V planned, and
-the gain at X expands by up to 1.85 dB near 113 mV at fs, -20 C. These are
-open faults of the first cut.
+keep 0.09 to 0.15 V of Vov - VSD at code 0 against the 0.2 V planned. The
+first cut read an expansion of up to 1.85 dB at X near 113 mV at fs,
+-20 C. Read with the bias settled (each level held 80 ns in one stepped
+transient, the row ai_linearity of signoff/lna_core.toml), the schematic
+expanded by 0.13 to 0.65 dB up to 150 mV over the five corners, so no
+device was resized for it. The loaded Q and the triode margin stay as
+they are.
+
+1.14 DAC steps under mismatch
+-----------------------------
+With unit sources of 0.72/0.5 um the smallest step of the DAC current
+fell to 0.17 of the mean step in one of 12 mismatch samples at tt (the
+dac row of signoff/lna_core.toml, schematic), at the code where bit 4
+replaces bits 3 to 0. The unit source is now 1.5/2.37 um, ten times the
+area, which gave 0.87 or more. The longer device also holds its current
+closer over the process corners (2.92 to 3.05 uA against 2.74 to
+3.58 uA), so the trim codes moved toward the middle of the range.
+
+1.15 DAC unit source out of saturation when cold
+------------------------------------------------
+The longer unit source has a VDSAT of 0.15 V, and with the old cascode
+bias it sat at 0.144 V of VDS at ss, 1.7 V, -20 C and code 31. The
+cascode bias diode is now 2.3 um long instead of 1.6 um, which leaves
+52 mV on the unit source and 55 mV on its cascode at that point.
+
+1.16 Resonance moved by the drawn coupling MIMs
+-----------------------------------------------
+Each coupling MIM of the active inductor puts its metal-3 bottom plate,
+about 17 fF, on X, XB, SA or SB, and the wiring adds more. With an
+estimated 25 fF at X and XB and 22 fF at SA and SB added to the schematic,
+ss_cold trimmed to code 31 and still missed 2.44 GHz by 69 MHz. The port
+MIMs were cut from 7.5 to 6.6 um and the 18 fF MIMs at SA and SB were left
+out, which brought the estimate back to codes 26 (ss_cold) and 4
+(ff_hot), and to 23 and 7 with the new DAC units of 1.14.
+
+1.17 Active inductor re-centred on its extracted load
+-----------------------------------------------------
+Simulated from its extraction, lna_ai carried 62 fF of plates and wiring
+on X and 37 fF on SA against the 25 fF and 22 fF estimated in 1.16, and
+the trim codes rose by about 13. ss_cold trimmed to code 31 and missed
+2.44 GHz by 216 MHz (sparam at the trim point). Leaving the port MIMs out
+was not enough (16 MHz short at code 31). The tail mirror now gives 6.8
+times the DAC current instead of 5.7, the fixed loss share is 370 ohm
+instead of 428 ohm (2.1 um long) to hold G/gm, and the port MIMs are 3 um,
+the smallest that the layout draws clean. With the extracted lna_ai the
+codes at the trim point are 25 (ss_cold), 16 (tt), 16 (sf_hot),
+17 (fs_cold) and 9 (ff_hot).
 
 2. Benches
 ==========
@@ -129,6 +173,38 @@ its sense NMOS is twice as wide. The reference then starts from a supply
 ramp and from .op at every corner, supply and temperature, giving 14.5 to
 28.6 uA (a ramp and .op of the reference with lna_bias, 30 points).
 
+2.4 Trim search held every plot
+-------------------------------
+Each sp analysis of the whole LNA leaves a plot of about 45 MB, so a run
+of sparam grew to 1.6 GB and several runs side by side were stopped by
+the kernel for want of memory. The trim search now drops each plot once
+its peak is read, and the stability deck drops each after writing its
+Touchstone file.
+
+2.5 Bisected trim search
+------------------------
+Every run of sparam, powerup and p1db searched all 32 codes at the trim
+point, though the peak rises with the code at every corner (the trim
+tables of the first landing). The search now bisects for the two codes
+that bracket 2.44 GHz, measures one more on each side, and stops with an
+error if any measured peak is out of order. It takes 9 or 10 sp analyses
+instead of 32.
+
+2.6 Compression read before the bias settled
+--------------------------------------------
+The compression point was read 12 to 20 ns after the tone started, while
+the input stage's PMOS gate feed and the bias filters take over 100 ns to
+follow a large tone. The p1db bench now holds five steps about its quick
+estimate for 200 ns each in one transient and reads each at its end.
+
+2.7 Block trim of the active inductor bench
+-------------------------------------------
+A bench of the active inductor driven from the gain stage's input chose
+its own code from its own S21 peak, which sat 6 to 8 codes below the
+code that the whole LNA holds, because the input stage's roll-off moves
+the chain's peak. The linearity row now runs the whole chain with the
+production trim and reads the gain from STAGE1 to X.
+
 3. Layout
 =========
 
@@ -144,7 +220,8 @@ netlist now has 44.
 XRLA and XRLB were 4 um wide, and LVS compares the resistors' width and
 length, while Magic's generator draws res_high_po only at 0.35, 0.69,
 1.41, 2.85 and 5.73 um. They are 2.85 um wide and 2.5 um long, which gives
-the same 428 ohm at tt (ngspice, tt).
+the same 428 ohm at tt (ngspice, tt). They were shortened to 2.1 um
+later (note 1.17).
 
 3.3 Tail node shorted to VSS
 ----------------------------
@@ -163,13 +240,12 @@ pads in via stacks were under 0.24 um2, so those pads are larger. Via
 centres on a half grid point rounded to 0.145 or 0.155 um cuts, so the
 centre is put on the 5 nm grid before the edges are drawn.
 
-3.5 X loaded more than the schematic allows
--------------------------------------------
+3.5 X loaded more than the schematic allowed
+--------------------------------------------
 The extracted X carries 35 fF to VSS and 27 fF to VDD, against the 25 fF
-that the schematic allows for the coupling MIM's bottom plate and wiring
-(signoff run signoff/lna_core.toml, extracted layout). This is open: the
-port MIMs have not been cut for it, and the locked rows do not simulate
-the extraction yet.
+that the schematic allowed for the coupling MIM's bottom plate and wiring
+(signoff run signoff/lna_core.toml, extracted layout). The active
+inductor was re-centred for it (note 1.17).
 
 3.6 DAC unit cell redrawn for the matched current source
 --------------------------------------------------------
