@@ -6,15 +6,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from lna_measure import noise, rf, transient
+from lna_measure import rf
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import TARGET_HZ, Testbench
 
 PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/drive_kick.spice"]
-KICK_AT = 1e-9
-LATE_START = 10e-9
 
 
 def main():
@@ -39,21 +35,10 @@ def main():
     print(f"s11_db = {rf.db(rf.value_at(frequency, s['s_1_1'], TARGET_HZ)):.3f}")
 
     # noise figure, 290 K source
-    simulator.command("noise v(rfout) v1 lin 5 2.40e9 2.48e9")
-    # The spectra are the plot before the integrated one that noise leaves current.
-    integrated = simulator.plot_name()
-    simulator.command(f"setplot noise{int(integrated[len('noise'):]) - 1}")
-    nf = noise.noise_figure_db(simulator.vector("inoise_spectrum"),
-                               frequency=np.real(simulator.vector("frequency")), f0=TARGET_HZ)
-    print(f"nf_db = {nf:.3f}")
+    print(f"nf_db = {bench.noise_figure('rfout', 'v1', TARGET_HZ):.3f}")
 
     # kick at the held code, read at X and RFOUT
-    simulator.command("save v(xdut.x) v(rfout)")
-    simulator.command("tran 5p 25n 0 10p")
-    time = np.real(simulator.vector("time"))
-    ratios = [transient.ring_ratio(time, np.real(simulator.vector(node)), KICK_AT, LATE_START)
-              for node in ("v(xdut.x)", "v(rfout)")]
-    print(f"ring_ratio = {max(ratios):.5f}")
+    print(f"ring_ratio = {bench.ring_ratio(('xdut.x', 'rfout')):.5f}")
     return 0
 
 

@@ -2,7 +2,7 @@
 * lna_top.spice    2.44 GHz inductorless LNA, top level
 * ==========================================================================
 
-.subckt lna_top VDD VSS RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt lna_top VDD VSS VDDO VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * blocks
 XBIAS  VDD VSS IBIAS VBN VBP                       lna_bias
@@ -10,7 +10,13 @@ XIN    VDD VSS RFIN  STAGE1 VBN VBP                lna_input
 XGAIN  VDD VSS STAGE1 X VBN VBP                    lna_gain
 XAI    VDD VSS X VBPL                              lna_ai
 XDAC   VDD VSS VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL  lna_dac
-XBUF   VDD VSS X RFOUT VBN                         lna_buffer
+XBUF   VDDO VSSO X RFOUT VBN                       lna_buffer
+
+* rail decoupling, one instance a rail pair
+* Both pairs see the same wire loop, and a two-pin cell keeps VSS and VSSO
+* apart inside it, so the same leaf serves both.
+XDEC   VDD  VSS                                    lna_decap
+XDECO  VDDO VSSO                                   lna_decap
 
 * estimated wire loads
 * Routes of 50 to 150 um on metal 2 to 4 at about 0.1 fF/um, with the
@@ -18,6 +24,6 @@ XBUF   VDD VSS X RFOUT VBN                         lna_buffer
 CWIN   RFIN   VSS  15f
 CWS1   STAGE1 VSS  15f
 CWX    X      VSS  20f
-CWOUT  RFOUT  VSS  20f
+CWOUT  RFOUT  VSSO 20f
 
 .ends lna_top

@@ -90,6 +90,24 @@ def read_touchstone(path):
     return network
 
 
+def two_port(frequency, s, z0=50.0):
+    """A skrf.Network from ngspice's vectors s_1_1, s_2_1, s_1_2 and s_2_2."""
+    frequency = increasing(frequency, "frequency")
+    if not isinstance(s, dict):
+        raise ValueError(f"s must map names such as 's_2_1' to vectors, got {type(s).__name__}")
+    matrix = np.empty((len(frequency), 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            name = f"s_{row}_{column}"
+            if name not in s:
+                raise ValueError(f"{name} is missing")
+            values = finite_array(s[name], name, complex_allowed=True)
+            same_length(frequency, values, "frequency", name)
+            matrix[:, row - 1, column - 1] = values
+    return skrf.Network(frequency=frequency, s=matrix, z0=finite_number(z0, "z0", positive=True),
+                        f_unit="Hz")
+
+
 def rollett_k_min(network, fmin=0.1e9, fmax=10e9):
     """Smallest Rollett K of a two-port over fmin to fmax (inclusive)."""
     if network.nports != 2:

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, trim
+from . import noise, rf, transient, trim
 
 CODES = range(32)
 TARGET_HZ = 2.44e9
 TRIM_SWEEP = (1.2e9, 3.8e9, 131)
+KICK_AT = 1e-9
+LATE_START = 10e-9
 
 
 class BenchError(RuntimeError):
@@ -56,7 +58,7 @@ def netlist(header, cells, parts, root=".", extra=()):
 class Testbench:
     __test__ = False
 
-    """One ngspice start holding the whole LNA in lna_testbench.spice."""
+    """One ngspice start holding the whole LNA and its testbench parts."""
 
     def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp):
         self.simulator = simulator
@@ -102,6 +104,59 @@ class Testbench:
         frequency = np.real(self.simulator.vector("frequency"))
         names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
         return frequency, {name: self.simulator.vector(name) for name in names}
+
+    def noise_figure(self, output, source, f0, span=80e6, points=5):
+        """Noise figure at f0 against the 290 K source, from .noise."""
+        self.simulator.command(f"noise v({output}) {source} lin {points:d} "
+                               f"{f0 - span / 2:g} {f0 + span / 2:g}")
+
+        # The spectra are the plot before the integrated one that noise leaves current.
+        integrated = self.simulator.plot_name()
+        self.simulator.command(f"setplot noise{int(integrated[len('noise'):]) - 1}")
+        return noise.noise_figure_db(self.simulator.vector("inoise_spectrum"),
+                                     frequency=np.real(self.simulator.vector("frequency")), f0=f0)
+
+    def ring_ratio(self, nodes, stop=25e-9, kick_at=KICK_AT, late_start=LATE_START):
+        """Worst ring ratio over nodes after the kick that the deck's port carries."""
+        self.simulator.command("save " + " ".join(f"v({node})" for node in nodes))
+        self.simulator.command(f"tran 5p {stop:g} 0 10p")
+        time = np.real(self.simulator.vector("time"))
+        ratios = [transient.ring_ratio(time, np.real(self.simulator.vector(f"v({node})")),
+                                       kick_at, late_start)
+                  for node in nodes]
+        return rf.worst(ratios, "max")
+
+    def rollett_k_by_code(self, start, stop, per_decade):
+        """Smallest Rollett K over start to stop at every code, at the corner."""
+        k = {}
+        for code in CODES:
+            self.at_corner(code)
+            frequency, s = self.sparameters(start, stop, per_decade, linear=False)
+            k[code] = rf.rollett_k_min(rf.two_port(frequency, s), start, stop)
+        return k
+
+    def impedance(self, probe, plus, minus, start, stop, per_decade, quiet=("v1",)):
+        """|Z| between two nodes, driven by a current source of the deck.
+
+        The deck holds probe at ac 0 and each source in quiet at ac 1. The
+        probe is raised to 1 A and the quiet sources silenced for one AC
+        sweep, and then all are put back. minus may be "0", the ground.
+        """
+        run = self.simulator.command
+        run(f"alter @{probe}[acmag]=1")
+        for source in quiet:
+            run(f"alter @{source}[acmag]=0")
+        try:
+            run(f"ac dec {per_decade:d} {start:g} {stop:g}")
+            frequency = np.real(self.simulator.vector("frequency"))
+            z = self.simulator.vector(f"v({plus})")
+            if minus != "0":
+                z = z - self.simulator.vector(f"v({minus})")
+        finally:
+            run(f"alter @{probe}[acmag]=0")
+            for source in quiet:
+                run(f"alter @{source}[acmag]=1")
+        return frequency, np.abs(z)
 
     def s21_peak(self, start, stop, points):
         frequency, s = self.sparameters(start, stop, points)

@@ -32,3 +32,12 @@ def choose_code(peaks, target=TARGET_HZ):
         if best_distance is None or distance < best_distance:
             best_code, best_distance = code, distance
     return best_code
+
+
+def reserve(code, codes=range(32)):
+    """Codes left beyond code on its nearer side, the smaller of below and above."""
+    codes = sorted(codes)
+    if code not in codes:
+        raise ValueError(f"trim code {code!r} is not one of {codes[0]} to {codes[-1]}")
+    index = codes.index(code)
+    return min(index, len(codes) - 1 - index)

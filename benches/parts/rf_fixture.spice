@@ -6,9 +6,17 @@
 * series loss is 2*pi*2.44e9*1e-9/30 = 0.511 ohm.  The DC block belongs to
 * the board and is not part of the IP.
 
-.subckt rf_fixture BOARD RFIN
+* pad returned to a named ground
+* On the die the pad's capacitance returns to the die's VSS, which a
+* package lifts off the board's ground.
+.subckt rf_fixture_return BOARD RFIN RETURN
 CDCB   BOARD  WIRE   100p
 LBW    WIRE   WIRER  1n
 RBW    WIRER  RFIN   0.511
-CPAD   RFIN   0      1.06113p
+CPAD   RFIN   RETURN 1.06113p
+.ends rf_fixture_return
+
+* pad returned to the board's ground
+.subckt rf_fixture BOARD RFIN
+XPATH  BOARD  RFIN   0      rf_fixture_return
 .ends rf_fixture

@@ -1,0 +1,58 @@
+* ==========================================================================
+* package.spice    LNA behind its supply and ground bondwires
+* ==========================================================================
+* The supply source and both 50 ohm ports sit on the board's ground (0).
+* Everything that is on the chip (the pad, the bias reference and the
+* fuse outputs on the trim pins) sits on the die's rails.  V1 carries the
+* kick of the ringdown measurements, as in drive_kick.spice.
+
+.include cells/lna_top.spice
+.include benches/parts/rf_fixture.spice
+.include benches/parts/cgm_reference.spice
+
+* ---------------------------------------------------------------- wires
+* Each wire has Q of 30 at 2.44 GHz, as RFIN's bondwire.
+.param code=16
+.param supply_nh=1 ground_nh=0.2
+.param wire_q=30 wire_hz=2.44e9 two_pi=6.283185307
+.param supply_ohm={two_pi*wire_hz*supply_nh*1e-9/wire_q}
+.param ground_ohm={two_pi*wire_hz*ground_nh*1e-9/wire_q}
+
+* ---------------------------------------------------------------- board
+VDD    VDD    0      {vdd}
+V1     P1     0      dc 0 ac 1 pulse(0 20m 1n 20p 20p 60p 1) portnum 1 z0 50
+V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
+
+* ---------------------------------------------------------------- bondwires
+LVDD   VDD      WVDD      {supply_nh*1e-9}
+RVDD   WVDD     DIE_VDD   {supply_ohm}
+LVDDO  VDD      WVDDO     {supply_nh*1e-9}
+RVDDO  WVDDO    DIE_VDDO  {supply_ohm}
+LVSS   DIE_VSS  WVSS      {ground_nh*1e-9}
+RVSS   WVSS     0         {ground_ohm}
+LVSSO  DIE_VSSO WVSSO     {ground_nh*1e-9}
+RVSSO  WVSSO    0         {ground_ohm}
+
+* ---------------------------------------------------------------- die
+* bias reference
+XREF   DIE_VDD  DIE_VSS  IBIAS  cgm_reference
+
+* fuse outputs, a one follows the die's VDD and a zero its VSS
+ET4    T4     DIE_VSS  DIE_VDD  DIE_VSS  {floor(code/16)}
+ET3    T3     DIE_VSS  DIE_VDD  DIE_VSS  {floor(code/8)-2*floor(code/16)}
+ET2    T2     DIE_VSS  DIE_VDD  DIE_VSS  {floor(code/4)-2*floor(code/8)}
+ET1    T1     DIE_VSS  DIE_VDD  DIE_VSS  {floor(code/2)-2*floor(code/4)}
+ET0    T0     DIE_VSS  DIE_VDD  DIE_VSS  {code-2*floor(code/2)}
+RT4    T4     TRIM4  1k
+RT3    T3     TRIM3  1k
+RT2    T2     TRIM2  1k
+RT1    T1     TRIM1  1k
+RT0    T0     TRIM0  1k
+
+* rail impedance probes, 1 A when the bench alters acmag
+IRAIL  DIE_VSS  DIE_VDD   dc 0 ac 0
+IRAILO DIE_VSSO DIE_VDDO  dc 0 ac 0
+
+* RF path
+XFIX   P1     RFIN   DIE_VSS  rf_fixture_return
+XDUT   DIE_VDD DIE_VSS DIE_VDDO DIE_VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
