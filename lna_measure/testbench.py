@@ -126,11 +126,11 @@ class Testbench:
                   for node in nodes]
         return rf.worst(ratios, "max")
 
-    def rollett_k_by_code(self, start, stop, per_decade):
+    def rollett_k_by_code(self, start, stop, per_decade, **parameters):
         """Smallest Rollett K over start to stop at every code, at the corner."""
         k = {}
         for code in CODES:
-            self.at_corner(code)
+            self.at_corner(code, **parameters)
             frequency, s = self.sparameters(start, stop, per_decade, linear=False)
             k[code] = rf.rollett_k_min(rf.two_port(frequency, s), start, stop)
         return k

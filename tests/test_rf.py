@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lna_measure.rf import db, peak, read_touchstone, rollett_k_min, value_at, worst
+from lna_measure.rf import db, peak, read_touchstone, rollett_k_min, two_port, value_at, worst
 
 
 def resonance(frequency, f0, q):
@@ -132,3 +132,44 @@ def test_worst_both_orders(values):
 def test_worst_refuses(values, sense, message):
     with pytest.raises(ValueError, match=message):
         worst(values, sense)
+
+
+# two-port from ngspice's vectors
+def amplifier(count=3, s21=2.0, s12=0.2):
+    return {"s_1_1": np.zeros(count), "s_2_2": np.zeros(count),
+            "s_2_1": np.full(count, s21, dtype=complex), "s_1_2": np.full(count, s12, dtype=complex)}
+
+
+def test_two_port_known_k():
+    # K = (1 + |S12 S21|^2) / (2 |S12 S21|) with matched ports
+    network = two_port([1e9, 2e9, 3e9], amplifier())
+    assert rollett_k_min(network, 1e9, 3e9) == pytest.approx(1.45, rel=1e-12)
+    assert rollett_k_min(two_port([1e9, 2e9, 3e9], amplifier(s12=0.4)), 1e9, 3e9) == pytest.approx(
+        (1 + 0.8 ** 2) / 1.6, rel=1e-12)
+
+
+def test_two_port_places_each_vector():
+    s = {"s_1_1": [0.1, 0.1], "s_2_1": [2.0, 2.0], "s_1_2": [0.3j, 0.3j], "s_2_2": [-0.4, -0.4]}
+    network = two_port([1e9, 2e9], s)
+    assert network.s[0, 0, 0] == pytest.approx(0.1)
+    assert network.s[0, 1, 0] == pytest.approx(2.0)
+    assert network.s[0, 0, 1] == pytest.approx(0.3j)
+    assert network.s[0, 1, 1] == pytest.approx(-0.4)
+    assert network.f[1] == pytest.approx(2e9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda s: s.pop("s_1_2"), "s_1_2 is missing"),
+    (lambda s: s.__setitem__("s_2_1", np.array([1.0, np.nan, 1.0])), "non-finite"),
+    (lambda s: s.__setitem__("s_2_2", np.zeros(2)), "points"),
+])
+def test_two_port_refuses_bad_vectors(change, message):
+    s = amplifier()
+    change(s)
+    with pytest.raises(ValueError, match=message):
+        two_port([1e9, 2e9, 3e9], s)
+
+
+def test_two_port_refuses_a_list():
+    with pytest.raises(ValueError, match="must map"):
+        two_port([1e9, 2e9, 3e9], [np.zeros(3)] * 4)

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from lna_measure.ngspice import SimulationError
 from lna_measure.testbench import BenchError, Testbench, netlist
 
 # ngspice netlist whose resonance is known for every code
@@ -117,3 +118,142 @@ def test_environment_is_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
         Testbench.from_environment(FakeSimulator(lambda code: 2.44e9), [])
+
+
+# noise figure and rail impedance on real circuits
+# A 50 ohm shunt on a noiseless 50 ohm port makes NF exactly 3.01 dB at
+# 290 K. The probe sees R2 || (R3 + R1 || 50), 17.24 ohm at the tank's
+# resonance, and the port would add its own drive.
+SHUNT = """* matched shunt
+.param code=0 vdd=1.8
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+R1 p1 0 50
+R2 p1 p2 1meg
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+.end
+"""
+PROBED = """* probed tank
+.param code=0 vdd=1.8
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+R1 p1 0 50
+R3 p1 a 100
+R2 a 0 20
+L2 a 0 1n
+C2 a 0 4p
+IRAIL 0 a dc 0 ac 0
+R4 p1 p2 1meg
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+.end
+"""
+TANK_OHMS = 1 / (1 / 20 + 1 / 125)
+
+
+def loaded(simulator, deck):
+    simulator.load(deck)
+    bench = Testbench(simulator, vdd=1.8, temp=16.85, trim_vdd=1.8, trim_temp=27)
+    bench.at_corner(0)
+    return bench
+
+
+@pytest.fixture
+def probed(simulator):
+    return loaded(simulator, PROBED)
+
+
+def test_noise_figure_of_matched_shunt(simulator):
+    assert loaded(simulator, SHUNT).noise_figure("p1", "v1", 2.44e9) == pytest.approx(
+        10 * math.log10(2), abs=2e-3)
+
+
+def test_impedance_peak_of_tank(probed):
+    frequency, z = probed.impedance("irail", "a", "0", 0.1e9, 10e9, 200)
+    assert z.max() == pytest.approx(TANK_OHMS, rel=2e-4)
+    assert frequency[z.argmax()] == pytest.approx(1 / (2 * math.pi * math.sqrt(4e-21)), rel=0.01)
+    assert z[0] == pytest.approx(2 * math.pi * 0.1e9 * 1e-9, rel=0.01)
+
+
+def test_impedance_puts_the_sources_back(probed):
+    def port_drive():
+        probed.simulator.command("ac lin 1 2.5e9 2.5e9")
+        return abs(probed.simulator.vector("v(p1)")[0])
+
+    before = port_drive()
+    probed.impedance("irail", "a", "0", 1e9, 2e9, 5)
+    assert before > 0.3
+    assert port_drive() == pytest.approx(before, rel=1e-9)
+
+
+def test_impedance_of_a_missing_probe(probed):
+    with pytest.raises(SimulationError):
+        probed.impedance("inothing", "a", "0", 1e9, 2e9, 5)
+
+
+# Rollett K at every code, from a fake matched amplifier
+class FakeAmplifier(FakeSimulator):
+    """|S12 S21| set by the code, so K is known for each."""
+
+    def __init__(self, loop_of_code):
+        super().__init__(lambda code: 2.44e9)
+        self.loop_of_code = loop_of_code
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alterparam code="):
+            self.code = int(text.split("=")[1])
+        if text.startswith("sp dec"):
+            _, _, points, start, stop = text.split()
+            decades = math.log10(float(stop) / float(start))
+            self.frequency = np.logspace(math.log10(float(start)), math.log10(float(stop)),
+                                         int(round(decades * int(points))) + 1)
+
+    def vector(self, name):
+        if name == "frequency":
+            return self.frequency.astype(complex)
+        if name in ("s_1_1", "s_2_2"):
+            return np.zeros(len(self.frequency), dtype=complex)
+        return np.full(len(self.frequency), math.sqrt(self.loop_of_code(self.code)), dtype=complex)
+
+
+def loop_k(loop):
+    return (1 + loop ** 2) / (2 * loop)
+
+
+@pytest.mark.parametrize("weak", [4, 27])
+def test_rollett_k_by_code(weak):
+    fake = FakeAmplifier(lambda code: 0.9 if code == weak else 0.5)
+    k = bench(fake).rollett_k_by_code(0.1e9, 10e9, 50)
+    assert sorted(k) == list(range(32))
+    assert min(k, key=k.get) == weak
+    assert k[weak] == pytest.approx(loop_k(0.9))
+    assert k[(weak + 1) % 32] == pytest.approx(loop_k(0.5))
+    assert "option temp=85" in fake.commands and "option temp=27" not in fake.commands
+
+
+def test_rollett_k_by_code_refuses_garbled_vector():
+    fake = FakeAmplifier(lambda code: float("nan") if code == 9 else 0.5)
+    with pytest.raises(ValueError, match="non-finite"):
+        bench(fake).rollett_k_by_code(0.1e9, 10e9, 50)
+
+
+# held-code ringing, worst node
+class FakeRinging(FakeSimulator):
+    """Kick at 1 ns, then a step of 1 with a late tail of its own size on each node."""
+
+    def __init__(self, tails):
+        super().__init__(lambda code: 2.44e9)
+        self.tails = tails
+        self.time = np.linspace(0, 25e-9, 2501)
+
+    def vector(self, name):
+        if name == "time":
+            return self.time
+        node = name[2:-1]
+        v = np.where(self.time > 1e-9, 1.0, 0.0)
+        return v + np.where((self.time > 15e-9) & (self.time < 16e-9), self.tails[node], 0.0)
+
+
+@pytest.mark.parametrize("tails, expected", [({"x": 0.02, "out": 0.05}, 0.05), ({"x": 0.05, "out": 0.02}, 0.05)])
+def test_ring_ratio_takes_worst_node(tails, expected):
+    fake = FakeRinging(tails)
+    assert bench(fake).ring_ratio(("x", "out")) == pytest.approx(expected, rel=1e-6)
+    assert "save v(x) v(out)" in fake.commands

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from lna_measure.trim import choose_code
+from lna_measure.trim import choose_code, reserve
 
 
 # nearest code
@@ -60,3 +60,20 @@ def test_refuses_bad_peaks(peaks, message):
 def test_refuses_bad_target():
     with pytest.raises(ValueError, match="target"):
         choose_code({1: 2.4e9}, target=float("nan"))
+
+
+# codes to spare on the nearer side
+@pytest.mark.parametrize("code, expected", [(0, 0), (31, 0), (3, 3), (28, 3), (11, 11), (20, 11), (16, 15)])
+def test_reserve_nearer_side(code, expected):
+    assert reserve(code) == expected
+
+
+def test_reserve_of_a_narrower_range():
+    assert reserve(5, range(8)) == 2
+    assert reserve(2, range(8)) == 2
+
+
+@pytest.mark.parametrize("code", [32, -1, 2.5, None])
+def test_reserve_refuses_outside_code(code):
+    with pytest.raises(ValueError, match="is not one of"):
+        reserve(code)
