@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit signoff pending crossings plots clean
+.PHONY: sparam test unit signoff pending crossings package-sweep plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -34,6 +34,10 @@ clean:
 crossings:
 	signoff sim benches/crossings.toml sparam --corner ss_low_rc
 	signoff sim benches/crossings.toml sparam --corner ff_high_rc
+
+# largest ground wire that keeps K above 1 at tt, outside CI
+package-sweep:
+	signoff sim benches/package_sweep.toml package_sweep --corner tt -j 1
 
 # datasheet plots from the last whole sign-off run
 plots:

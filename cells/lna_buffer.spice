@@ -12,13 +12,15 @@ XMF    VDDO  X     SRC   VSSO sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 XMS    SRC   VBNO  VSSO  VSSO sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=300
 + ad=87.0 as=87.58 pd=687 ps=691.58
 
-* sink gate filter, 20 kohm and 5 pF, about 1.6 MHz
-* The sink's gate must be bypassed to VSSO, not to the VSS of lna_bias,
-* because its 2.5 pF of gate-source capacitance otherwise returns output
-* current through the input side's ground wire and K falls below 1 near
-* 7 GHz in a package.
-XRBN   VBN   VBNO  VSSO       sky130_fd_pr__res_high_po w=0.35 l=20
-XCBN   VBNO  VSSO             sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* sink gate filter, 10 kohm and 1 pF to VSSO
+* The sink's gate is bypassed to VSSO, not to the VSS of lna_bias, because
+* its 2.5 pF of gate-source capacitance otherwise returns output current
+* through the input side's ground wire, and K falls below 1 near 7 GHz in
+* a package.  The bypass is kept small because the whole VBN tree charges
+* through the 40 kohm of lna_bias, and 5 pF here stretched the settling
+* after power-up from 1.6 to 3.4 us at tt.
+XRBN   VBN   VBNO  VSSO       sky130_fd_pr__res_high_po w=0.35 l=10
+XCBN   VBNO  VSSO             sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * output coupling, 10 pF
 XCO    RFOUT SRC              sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7

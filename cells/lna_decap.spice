@@ -5,15 +5,17 @@
 .subckt lna_decap VP VN
 
 * high-frequency part, 20 pF MIM, undamped
-* Holds the rail below 2.3 ohm at 2.44 GHz.  It is drawn over the MOS
-* bulk part, so it costs no area of its own.
+* Holds the rail near 2.3 ohm at 2.44 GHz.  It is drawn over the MOS bulk
+* part (about 160 by 160 um), so it costs no area of its own.
 XCHF   VP    VN             sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * bulk part, eight units of 25 pF behind 25 ohm
-* Together 200 pF behind 3.2 ohm, about the characteristic impedance of
-* the 1.2 nH rail loop (supply plus ground wire) with 220 pF, which damps
-* the loop's resonance near 0.3 GHz.  Four 101 ohm res_high_po of the
-* kit's 5.73 um width make each unit's resistor.
+* Together 200 pF behind 3.2 ohm, close to the 2.3 ohm characteristic
+* impedance of the 1.2 nH rail loop (supply plus ground wire) with 220 pF,
+* so the loop's resonances between 0.3 and 1 GHz are damped.  Each unit is
+* an NMOS capacitor in inversion behind four 101 ohm res_high_po of the
+* kit's 5.73 um width.  A unit is 800 um wide because the kit's model has
+* no bin for a single device much above 1000 um.
 
 XRB00  VP    B0    VN    sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRB01  VP    B0    VN    sky130_fd_pr__res_high_po w=5.73 l=0.5

@@ -103,3 +103,44 @@ and the row or run that covers it.
        switched cells, and the AI tail ratio centres the range. The 24
        base units of R2 are kept.
      - row peak_offset at every corner, trim_code in the sparam log
+   * - P1
+     - With decoupling across the die's rails, VDD through 1 nH and VSS
+       through 0.5 nH act as one shared return of 0.33 nH for the RFOUT
+       load current and the input stage. K falls to -0.09 and S11 to
+       -4.4 dB at tt.
+     - blocks rollett_k in a package
+     - lna_buffer has its own rails VDDO and VSSO, each pair with its own
+       lna_decap.
+     - package bench, K at every code and corner
+   * - P2
+     - The benches return the pad's 1.061 pF to the board's ground, but on
+       the die it returns to VSS, which the package lifts off the board.
+     - risks rollett_k, s11
+     - The package bench returns the pad to the die's VSS
+       (rf_fixture_return).
+     - package bench
+   * - P3
+     - The package moves the S21 peak, so a trim made on an ideal supply
+       does not hold the peak or the code reserve in the package.
+     - risks peak_offset
+     - The package bench runs the production trim with the package in
+       place and judges the offset and the three-code reserve.
+     - rows package_peak_offset and package_reserve at every corner
+   * - P4
+     - The decoupling was first sized on the supply wire alone. The loop is
+       supply plus ground wire, and undamped decoupling rang without decay.
+     - risks ringdown in a package
+     - lna_decap is sized on the 1.2 nH loop, an undamped 20 pF MIM in
+       parallel with 200 pF of MOS capacitance behind 3.2 ohm, and the rail
+       impedance is printed from 0.1 to 10 GHz.
+     - package bench, figures zrail_max_ohm and zrailo_max_ohm, row
+       package_ringdown
+   * - P5
+     - The follower's sink has its gate on VBN, which lna_bias bypasses to
+       VSS, so its gate-source capacitance returns output current through
+       the input side's ground. K was 0.22 near 7 GHz at tt with ideal
+       decoupling.
+     - blocks rollett_k in a package
+     - The sink's gate is fed from VBN through 20 kohm and bypassed by
+       5 pF to VSSO inside lna_buffer.
+     - row package_rollett_k at every corner

@@ -39,6 +39,8 @@ Every row but the last is met on the schematic. The open items, the Verilog-A mo
 |---|---|---|
 | VDD | supply | 1.8 V, 1.7 to 1.9 V |
 | VSS | ground | |
+| VDDO | supply | lna_buffer's own supply, bonded apart from VDD and tied to it on the board |
+| VSSO | ground | lna_buffer's own ground, bonded apart from VSS and tied to it on the board |
 | RFIN | input | from the pad, DC level set by the input stage (about 0.8 V) |
 | RFOUT | output | 50 ohm, AC-coupled inside by 10 pF |
 | IBIAS | input | current into the pin from a constant-gm reference, 20 uA at tt |
@@ -52,6 +54,7 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 |---|---|
 | `make` | runs the sparam testbench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the unit tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make package-sweep` | steps the ground wires of the package bench at tt and prints the largest at which K stays above 1 |
 | `make crossings` | runs sparam with ss and ff transistors against the opposite resistor and capacitor corners (doc/crossings.rst) |
 | `make plots` | redraws the datasheet plots from the last whole sign-off run |
 
