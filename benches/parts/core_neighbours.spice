@@ -8,3 +8,4 @@
 .include cells/lna_input.spice
 .include cells/lna_gain.spice
 .include cells/lna_buffer.spice
+.include cells/lna_decap.spice
