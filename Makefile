@@ -25,12 +25,19 @@ layout-plots: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_dac.gds doc/layout_lna_dac.png
 	$(PYTHON) layout/plot_layout.py build/layout/lna_ai.gds doc/layout_lna_ai.png
 
+# Both configurations run side by side, each with its own log, which is
+# printed whole once both have ended.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config; \
-	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/$$name.signoff.log 2>&1; status=$$?; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" >> build/$$name.signoff.log; \
+	    exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
