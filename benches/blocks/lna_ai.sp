@@ -4,7 +4,7 @@ lna_ai block bench
 * ==========================================================================
 * Paths are relative to the project root. The caller supplies the models.
 
-.param vdd=1.8 code=15
+.param code=15
 
 .include cells/lna_bias.spice
 .include cells/lna_dac.spice

@@ -3,19 +3,19 @@ lna_input block bench: S11, gain and NF at 2.44 GHz
 * lna_input.sp    Input stage match, gain and noise
 * ==========================================================================
 
-.param vdd=1.8
 .include benches/parts/rf_fixture.spice
 .include cells/lna_bias.spice
 .include cells/lna_gain.spice
 .include cells/lna_input.spice
+.include benches/parts/cgm_reference.spice
 
 * Supply and bias
-* The bias cell and the next stage hang off their own 0 V branches, so
-* that the input stage's current can be read apart from them.
+* The reference, the bias cell and the next stage hang off their own 0 V
+* branches, so that the input stage's current can be read apart from them.
 Vdd    VDD    0      {vdd}
 Vbias  VDD    VDDB   0
 Vnext  VDD    VDDN   0
-Ibias  VDDB   IBIAS  20u
+XREF   VDDB   0      IBIAS  cgm_reference
 XBIAS  VDDB   0      IBIAS VBN VBP lna_bias
 
 * Source and fixture
@@ -35,7 +35,8 @@ CX     X      0      0.5p
 op
 let idd_ma = 1000*(-i(Vdd)-i(Vbias)-i(Vnext))
 let vout_dc = v(OUT)
-print idd_ma vout_dc
+let gm_ms = 1000*(@m.xdut.xstage.xmn.msky130_fd_pr__nfet_01v8[gm]+@m.xdut.xstage.xmp.msky130_fd_pr__pfet_01v8[gm])
+print idd_ma vout_dc gm_ms
 
 ac lin 1 2.44e9 2.44e9
 let s11_db = db(2*v(BOARD)-1)
