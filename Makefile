@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit signoff pending crossings plots clean
+.PHONY: sparam test unit signoff pending crossings servo plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -30,10 +30,23 @@ pending:
 clean:
 	rm -rf build
 
-# passives crossed against transistors, outside CI
-crossings:
-	signoff sim benches/crossings.toml sparam --corner ss_low_rc
-	signoff sim benches/crossings.toml sparam --corner ff_high_rc
+# transistors crossed against passives, outside CI (make -j2 crossings)
+CROSSINGS := slow_cold fast_hot ss_low_rc ff_high_rc sf_high_rc sf_low_rc fs_high_rc fs_low_rc
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	@mkdir -p build/crossings
+	signoff sim -j 1 --out build/crossings/$*/sparam benches/crossings.toml sparam \
+	  --corner $* --at vdd=1.7,1.9 > build/crossings/$*.log
+	signoff sim -j 1 --out build/crossings/$*/benches benches/crossings.toml \
+	  powerup lna_input lna_input_servo lna_ai --corner $* >> build/crossings/$*.log
+	@cat build/crossings/$*.log
+
+# loop gain of the input stage's current servo, locked corners and crossings
+servo:
+	signoff sim -j 1 --out build/servo benches/crossings.toml lna_input_servo \
+	  --corner tt,ss_cold,ff_hot,sf_hot,fs_cold,$(shell echo $(CROSSINGS) | tr ' ' ',')
 
 # datasheet plots from the last whole sign-off run
 plots:

@@ -52,7 +52,8 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 |---|---|
 | `make` | runs the sparam testbench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the unit tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make crossings` | runs sparam with ss and ff transistors against the opposite resistor and capacitor corners (doc/crossings.rst) |
+| `make -j2 crossings` | runs sparam at both supply ends, powerup and every block bench at each crossing of process, passives and temperature outside the locked corners (doc/crossings.rst) |
+| `make servo` | prints the loop gain and phase margin of the input stage's current servo at every corner and crossing |
 | `make plots` | redraws the datasheet plots from the last whole sign-off run |
 
 ## 4. Layout of the project
