@@ -7,7 +7,10 @@ medband-ailna: 2.44 GHz inductorless LNA, datasheet
 
 The LNA amplifies 2.44 GHz at the RFIN pad of a SKY130 die with no spiral
 inductor. A current-reuse inverter with a 430 ohm feedback resistor and a
-cascoded NMOS matches the 1 nH bondwire and the 1.061 pF pad. A common-source
+cascoded NMOS matches the 1 nH bondwire and the 1.061 pF pad. Its current is
+set by a servo that holds the NMOS gm near the reciprocal of a resistor
+drawn like the feedback resistor, so the match and the noise do not follow
+the bias reference. A common-source
 stage drives node X through a 2 pF MIM. X is loaded by a grounded gyrator
 active inductor: a cross-coupled NMOS pair stacked on an equal sense pair,
 whose gates are cross-coupled from the source nodes, with triode PMOS and
@@ -64,59 +67,59 @@ block is drawn or extracted yet, and the Verilog-A model is not built.
      - Where
    * - S21 at 2.44 GHz, held code
      - 11 dB min
-     - 14.69 dB
+     - 16.50 dB
      - ff_hot, 1.7 V, 85 C
    * - S21 peak offset at the trim point
      - 40 MHz max
-     - 18.3 MHz
-     - sf_hot
+     - 14.4 MHz
+     - tt
    * - Noise figure, 290 K source
      - 6.5 dB max
-     - 6.05 dB
-     - ff_hot, 1.7 V, 85 C
+     - 5.75 dB
+     - ss_cold, 1.7 V, 85 C
    * - Noise figure at tt (stretch)
      - 5 dB max
-     - 4.97 dB
+     - 4.85 dB
      - tt
    * - S11, held code
      - -7 dB max
-     - -9.95 dB
-     - ff_hot, 1.7 V, 85 C
+     - -11.50 dB
+     - ss_cold, 1.7 V, 85 C
    * - Rollett K, 0.1 to 10 GHz, every code
      - above 1
-     - 21.7
+     - 143.6
      - ss_cold, 1.9 V, -20 C
    * - Ring ratio, every code
      - 0.1 max
-     - 0.0005
+     - 0.0027
      - ss_cold
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0004
+     - 0.0024
      - ss_cold, 1.7 V, 85 C
    * - Settling after the supply ramp
      - 5 us max
-     - 1.77 us
+     - 1.76 us
      - ss_cold
    * - Tone gain after power-up
      - 11 dB min
-     - 15.69 dB
+     - 17.43 dB
      - ff_hot
    * - Supply power, tt
      - 34 mW max
-     - 19.5 mW
+     - 19.54 mW
      - tt
    * - Input P1dB, tt
      - -30 dBm min
-     - -24.8 dBm
+     - -25.85 dBm
      - tt
    * - S21 under mismatch, 12 samples
      - 11 dB min
-     - 16.54 dB
+     - 17.31 dB
      - tt, 85 C
    * - Peak offset under mismatch, 12 samples
      - 40 MHz max
-     - 13.3 MHz
+     - 12.5 MHz
      - tt
    * - Model against transistors
      - 1 dB max
@@ -124,7 +127,7 @@ block is drawn or extracted yet, and the Verilog-A model is not built.
      -
 
 The supply power includes the 0.1 mW of the bias reference of the
-testbench. The trim codes chosen at the five corners are 12 (tt), 27
+testbench. The trim codes chosen at the five corners are 13 (tt), 28
 (ss_cold), 3 (ff_hot), 9 (sf_hot) and 17 (fs_cold).
 
 4. Trim range and response
@@ -150,12 +153,12 @@ an .op of the sparam testbench on the same sources (schematic).
 
    * - Block
      - Code 0
-     - Code 12
+     - Code 13
      - Code 31
    * - lna_input
-     - 3.28 mA
-     - 3.28 mA
-     - 3.28 mA
+     - 3.44 mA
+     - 3.44 mA
+     - 3.44 mA
    * - lna_gain
      - 2.28 mA
      - 2.28 mA
@@ -169,16 +172,16 @@ an .op of the sparam testbench on the same sources (schematic).
      - 2.98 mA
      - 2.97 mA
    * - Whole supply, with bias, DAC and reference
-     - 10.09 mA
-     - 10.86 mA
-     - 11.99 mA
+     - 10.03 mA
+     - 10.85 mA
+     - 11.93 mA
    * - X
      - 1.734 V
-     - 1.705 V
+     - 1.703 V
      - 1.675 V
    * - VBPL
      - 0.743 V
-     - 0.640 V
+     - 0.632 V
      - 0.519 V
 
 6. Known limitations
@@ -187,7 +190,7 @@ an .op of the sparam testbench on the same sources (schematic).
 The loaded Q of the active inductor is about 1, not the 3 planned, so the S21
 peak is broad. The loss PMOS keep 0.09 to 0.15 V of Vov - VSD at code 0, short
 of the 0.2 V planned, and the gain at X expands by up to 1.85 dB near 113 mV
-peak at fs and -20 C. With ff transistors and high resistors and capacitors,
-a crossing outside the locked corners, S11 is -6.85 dB (doc/crossings.rst).
+peak at fs and -20 C. Because the input stage holds its gm rather than its
+current, its current ranges from 2.6 mA at ss_cold to 5.1 mA at ff_hot.
 lna_gain runs 2.4 mA instead of the 1.2 mA planned, which the noise figure
 needs (doc/design_notes.rst).

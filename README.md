@@ -15,20 +15,20 @@ The table gives every row of the specification with its worst value over the fiv
 
 | Row | Condition | Limit | Worst | At |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 14.69 dB | ff_hot, 1.7 V, 85 C |
-| Peak offset | trim point, each corner | 40 MHz max | 18.3 MHz | sf_hot |
-| Noise figure | 290 K source, 45 points | 6.5 dB max | 6.05 dB | ff_hot, 1.7 V, 85 C |
-| Noise figure, stretch | tt | 5 dB max | 4.97 dB | tt |
-| S11 | held code, 45 points | -7 dB max | -9.95 dB | ff_hot, 1.7 V, 85 C |
-| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 21.7 | ss_cold, 1.9 V, -20 C |
-| Ring ratio | pulse, 32 codes | 0.1 max | 0.0005 | ss_cold |
-| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0004 | ss_cold, 1.7 V, 85 C |
-| Settling | supply ramp of 1 us | 5 us max | 1.77 us | ss_cold |
-| Tone gain after power-up | every corner | 11 dB min | 15.69 dB | ff_hot |
-| Power | tt | 34 mW max | 19.5 mW | tt |
-| Input P1dB | tt | -30 dBm min | -24.8 dBm | tt |
-| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 16.54 dB | tt, 85 C |
-| Peak offset under mismatch | 12 samples | 40 MHz max | 13.3 MHz | tt |
+| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 16.50 dB | ff_hot, 1.7 V, 85 C |
+| Peak offset | trim point, each corner | 40 MHz max | 14.4 MHz | tt |
+| Noise figure | 290 K source, 45 points | 6.5 dB max | 5.75 dB | ss_cold, 1.7 V, 85 C |
+| Noise figure, stretch | tt | 5 dB max | 4.85 dB | tt |
+| S11 | held code, 45 points | -7 dB max | -11.50 dB | ss_cold, 1.7 V, 85 C |
+| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 143.6 | ss_cold, 1.9 V, -20 C |
+| Ring ratio | pulse, 32 codes | 0.1 max | 0.0027 | ss_cold |
+| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0024 | ss_cold, 1.7 V, 85 C |
+| Settling | supply ramp of 1 us | 5 us max | 1.76 us | ss_cold |
+| Tone gain after power-up | every corner | 11 dB min | 17.43 dB | ff_hot |
+| Power | tt | 34 mW max | 19.54 mW | tt |
+| Input P1dB | tt | -30 dBm min | -25.85 dBm | tt |
+| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 17.31 dB | tt, 85 C |
+| Peak offset under mismatch | 12 samples | 40 MHz max | 12.5 MHz | tt |
 | Model against transistors | tt | 1 dB max | not built | |
 
 Every row but the last is met on the schematic. The open items, the Verilog-A model, the drawn core and the planted faults, are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
