@@ -104,6 +104,44 @@ keep 0.09 to 0.15 V of Vov - VSD at code 0 against the 0.2 V planned, and
 the gain at X expands by up to 1.85 dB near 113 mV at fs, -20 C. These are
 open faults of the first cut.
 
+1.14 Input stage bias followed the reference's resistor
+-------------------------------------------------------
+The servo set the stage current to a multiple of IBIAS. The constant-gm
+reference makes that current fall about as 1/R^2 with the res_high_po
+corner, while RF rises as R, so at ff with R and C high, 1.7 V and 85 C
+S11 reached -6.64 dB and NF 6.56 dB together (sparam). The servo now
+compares two copies of the input device, one at 1/30 of XMN and one four
+times wider over XRS, a res_high_po of RF's width. Equal currents hold the
+copy's gm near 1/XRS, so gm times RF no longer moves with the resistor
+corner, the mobility or the reference. At the same 3.44 mA at tt, the block
+bench at that crossing went from -6.91 dB and 5.44 dB to -7.53 dB and
+5.06 dB. The stage current now ranges from 2.6 mA (ss_cold) to 5.1 mA
+(ff_hot), because holding gm at 85 C takes more current.
+
+1.15 Input turned capacitive at ff
+----------------------------------
+With the current-reuse PMOS at L = 0.15 um its output conductance rose from
+2.7 mS at tt to 3.6 to 4.2 mS at ff and 85 C. The output pole then lagged
+less at 2.44 GHz, and the stage's input, which must look inductive to
+offset the 1.061 pF pad, moved from -120 fF to +200 fF of equivalent
+capacitance (block bench). At L = 0.18 um the conductance is 1.0 to
+1.5 mS over the corners, and the equivalent capacitance stays between
+-580 fF and 0 fF. The crossing above then reads S11 -9.61 dB and NF 5.79 dB
+in the whole chain at 1.7 V, and NF at tt fell from 4.97 to 4.85 dB.
+
+1.16 Stability of the current servo
+-----------------------------------
+The servo loop runs from OUT through XRT to the sense copies, through the
+PMOS mirror to PGB, through XRPG to PG and the PMOS back to OUT. The output
+resistance at PGB charging XCC through XRPG gives the dominant pole near
+0.3 MHz, and XRPG with XCC a zero near 1.8 MHz, so the loop gain is nearly
+flat until the poles at PGB and SG near 100 MHz. The block bench
+lna_input_servo opens the loop at SG by double injection, which keeps the
+DC point and the loading on both sides. Over the five locked corners and
+the eight crossings the loop gain at DC is 22.8 to 31.0 dB, the unity-gain
+frequency 21 to 41 MHz, the phase margin 82 to 104 degrees and the gain
+margin 15.5 dB or more, so no change to the loop was needed.
+
 2. Benches
 ==========
 
@@ -128,3 +166,10 @@ that state while staying on. The start-up device now pulls B to ground and
 its sense NMOS is twice as wide. The reference then starts from a supply
 ramp and from .op at every corner, supply and temperature, giving 14.5 to
 28.6 uA (a ramp and .op of the reference with lna_bias, 30 points).
+
+2.4 Block benches ran at 1.8 V at every corner
+----------------------------------------------
+The block benches lna_input and lna_ai set .param vdd=1.8 themselves. That
+line comes after the corner's supply in the deck that signoff writes, and
+ngspice keeps the last definition, so both benches ran at 1.8 V whatever
+the corner. The supply is now left to the corner.

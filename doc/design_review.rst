@@ -103,3 +103,21 @@ and the row or run that covers it.
        switched cells, and the AI tail ratio centres the range. The 24
        base units of R2 are kept.
      - row peak_offset at every corner, trim_code in the sparam log
+   * - C1
+     - With ff transistors, R and C high, 1.7 V and 85 C, S11 was -6.64 dB
+       and NF 6.56 dB at the held code. The input stage's current was a
+       multiple of IBIAS, which falls about as 1/R^2, while RF rises as R.
+     - fails s11 and nf at a crossing
+     - The current servo holds the stage's gm near 1/R of a resistor drawn
+       like RF (two copies of the input device, one degenerated), and the
+       current-reuse PMOS is 0.18 um long so the input stays inductive at
+       ff and 85 C.
+     - ``make crossings`` (doc/crossings.rst), rows s11 and nf at the
+       locked corners
+   * - C2
+     - The current servo of the input stage is a feedback loop with poles
+       at SG, PGB and PG, and its phase margin was not shown.
+     - risks startup, function
+     - The servo was redesigned with C1. Its loop gain is shown by double
+       injection at SG.
+     - block bench lna_input_servo at ss_cold, ff_hot and every crossing
