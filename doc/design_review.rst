@@ -244,7 +244,8 @@ bench) was read against the built cells. The findings are listed below.
        side's VSS, which returned part of the RFOUT current into the input
        side's ground (K 0.22 near 7.2 GHz at tt).
      - blocks rollett_k in a package
-     - The sink's gate is fed from VBN through 20 kohm of res_high_po and
-       bypassed by a MIM to VSSO inside lna_buffer.
+     - The sink's gate is fed from VBN through 10 kohm of res_high_po and
+       bypassed by 1 pF of MIM to VSSO inside lna_buffer. 5 pF stretched
+       the settling after power-up from 1.6 to 3.4 us at tt.
      - package bench, package_rollett_k from 0.1 to 10 GHz at every
        corner
