@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit layout layout-plots signoff pending crossings servo package-sweep plots clean
+.PHONY: sparam test unit layout layout-plots signoff pending crossings servo currents package-sweep plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -56,7 +56,7 @@ crossing-%: layout
 	signoff sim -j 1 --out build/crossings/$*/sparam benches/crossings.toml sparam \
 	  --corner $* --at vdd=1.7,1.9 > build/crossings/$*.log
 	signoff sim -j 1 --out build/crossings/$*/benches benches/crossings.toml \
-	  powerup lna_input lna_input_servo lna_ai --corner $* >> build/crossings/$*.log
+	  powerup lna_input lna_input_servo lna_ai lna_currents --corner $* >> build/crossings/$*.log
 	@cat build/crossings/$*.log
 
 # loop gain of the input stage's current servo, locked corners and crossings
@@ -64,9 +64,14 @@ servo:
 	signoff sim -j 1 --out build/servo benches/crossings.toml lna_input_servo \
 	  --corner tt,ss_cold,ff_hot,sf_hot,fs_cold,$(shell echo $(CROSSINGS) | tr ' ' ',')
 
-# largest ground wire that keeps K above 1 at tt, outside CI
-package-sweep:
-	signoff sim benches/package_sweep.toml package_sweep --corner tt -j 1
+# each block's supply current at codes 0, 16 and 31, locked corners
+currents:
+	signoff sim -j 1 --out build/currents benches/crossings.toml lna_currents \
+	  --corner tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+# largest ground wire that keeps K above 1 at tt and ff_hot, outside CI
+package-sweep: layout
+	signoff sim benches/package_sweep.toml package_sweep --corner tt,ff_hot -j 2
 
 # datasheet plots from the last whole sign-off run
 plots:

@@ -18,7 +18,8 @@ res_high_po loss resistors at the drains. A 5-bit DAC steers (24 + 2 code)
 units of 3 uA into the PMOS diode that makes VBPL. VBPL is the gate of the
 loss PMOS, and a mirror from it sets the pairs' tail current, so gm and
 loss follow one current and the resonance follows the code. An NMOS source
-follower drives RFOUT through 10 pF.
+follower on its own rails VDDO and VSSO drives RFOUT through 10 pF, and
+each rail pair carries a damped decoupling block, lna_decap.
 
 The trim code is the one whose S21 peak lies nearest 2.44 GHz at 1.8 V and
 27 C, and of two equal codes the lower. It is chosen once for each die and
@@ -35,7 +36,7 @@ The figures are for the conditions in this table.
    * - Parameter
      - Value
    * - Supply
-     - 1.7 to 1.9 V, 1.8 V typical
+     - 1.7 to 1.9 V, 1.8 V typical, on VDD and VDDO
    * - Temperature
      - -20 to 85 C
    * - Source and load
@@ -46,18 +47,24 @@ The figures are for the conditions in this table.
      - the output of a beta-multiplier reference on res_high_po (its
        testbench part cgm_reference), 20 uA at tt and 27 C, 14.5 uA at ss,
        high R, 1.7 V, -20 C, and 28.6 uA at ff, low R, 1.9 V, 85 C
+   * - Supply and ground
+     - ideal, with VDDO tied to VDD and VSSO to VSS, for the rows of
+       section 3; through the bondwires of section 6 for its rows
    * - Process corners
      - tt; ss with R and C high, -20 C; ff with R and C low, 85 C; sf, 85 C;
-       fs, -20 C (locked in signoff/corners.toml)
+       fs, -20 C (locked in signoff/corners.toml). Crossings of the
+       passives against the transistors are in doc/crossings.rst.
 
 3. Performance
 ==============
 
-The rows below are the specification's, with the worst value over each row's
-points. They come from ``signoff run signoff/lna.toml`` on these sources,
-simulated from the schematic with estimated wire loads, on 2026-12-24.
-lna_ai and lna_dac are drawn (section 6), but these rows do not simulate
-their extraction yet, and the Verilog-A model is not built.
+The rows below are the specification's, with the worst value over each
+row's points. They come from ``signoff run signoff/lna.toml`` on these
+sources on 2026-12-24 (``make signoff``, 2154 s of wall time beside the
+run of signoff/lna_core.toml and other runs). lna_ai and lna_dac are
+simulated from their extracted layout (Magic, capacitance only, section
+7), the other blocks from their schematics. The Verilog-A model is not
+built.
 
 .. list-table::
    :header-rows: 1
@@ -68,15 +75,15 @@ their extraction yet, and the Verilog-A model is not built.
      - Where
    * - S21 at 2.44 GHz, held code
      - 11 dB min
-     - 16.50 dB
+     - 16.24 dB
      - ff_hot, 1.7 V, 85 C
    * - S21 peak offset at the trim point
      - 40 MHz max
-     - 14.4 MHz
-     - tt
+     - 12.7 MHz
+     - sf_hot
    * - Noise figure, 290 K source
      - 6.5 dB max
-     - 5.75 dB
+     - 5.72 dB
      - ss_cold, 1.7 V, 85 C
    * - Noise figure at tt (stretch)
      - 5 dB max
@@ -84,108 +91,358 @@ their extraction yet, and the Verilog-A model is not built.
      - tt
    * - S11, held code
      - -7 dB max
-     - -11.50 dB
+     - -11.48 dB
      - ss_cold, 1.7 V, 85 C
    * - Rollett K, 0.1 to 10 GHz, every code
      - above 1
-     - 143.6
+     - 118.8
      - ss_cold, 1.9 V, -20 C
    * - Ring ratio, every code
      - 0.1 max
-     - 0.0027
+     - 0.0025
      - ss_cold
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0024
+     - 0.0023
      - ss_cold, 1.7 V, 85 C
    * - Settling after the supply ramp
      - 5 us max
-     - 1.76 us
+     - 2.36 us
      - ss_cold
+   * - Tone gain after power-up, tt
+     - 11 dB min
+     - 19.22 dB
+     - tt
    * - Tone gain after power-up
      - 11 dB min
-     - 17.43 dB
+     - 17.30 dB
      - ff_hot
    * - Supply power, tt
      - 34 mW max
-     - 19.54 mW
+     - 20.53 mW
      - tt
    * - Input P1dB, tt
      - -30 dBm min
-     - -25.85 dBm
+     - -25.46 dBm
      - tt
    * - S21 under mismatch, 12 samples
      - 11 dB min
-     - 17.31 dB
-     - tt, 85 C
+     - 17.15 dB
+     - tt, 85 C, sample 9
    * - Peak offset under mismatch, 12 samples
      - 40 MHz max
-     - 12.5 MHz
-     - tt
+     - 9.3 MHz
+     - tt, sample 9
    * - Model against transistors
      - 1 dB max
      - not built
      -
 
+The project's own rows, from the same run and with the same netlists, are
+below. The package rows are in section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Edwards-Sinsky mu, 0.1 to 10 GHz, every code
+     - 1 min
+     - 1.063
+     - ff_hot, 1.9 V, -20 C
+   * - Largest abs(S11 S22 - S12 S21), every code
+     - 1 max
+     - 0.695
+     - fs_cold, 1.9 V, -20 C
+   * - Ring ratio under mismatch, held code, 12 samples
+     - 0.1 max
+     - 0.0014
+     - tt, 85 C, sample 12
+   * - Gain drift over the last 50 ns of each compression step
+     - 0.1 dB max
+     - 0.024 dB
+     - tt
+
+The rows of the drawn core come from ``signoff run
+signoff/lna_core.toml`` on the same sources and day (1327 s of wall
+time), on the extracted lna_ai and lna_dac. DRC, LVS and extraction pass
+on both cells, and both planted faults are caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Gain at X within 1 dB of small signal to 150 mV peak, held code
+     - 1 dB max
+     - 0.969 dB
+     - fs_cold
+   * - Ringing at X and RFOUT after a pulse, codes 0 to 31
+     - 0.1 max
+     - 0.00002
+     - ss_cold
+   * - Smallest DAC step over the mean step, 12 samples
+     - 0.5 min
+     - 0.862
+     - tt, sample 1
+
 The supply power includes the 0.1 mW of the bias reference of the
-testbench. The trim codes chosen at the five corners are 13 (tt), 28
-(ss_cold), 3 (ff_hot), 9 (sf_hot) and 17 (fs_cold).
+testbench. The compression point is read with the bias settled: a quick
+20 ns sweep gives -26.41 dBm, and three steps of 180 ns about it give
+-25.46 dBm.
 
 4. Trim range and response
 ==========================
 
-The plot below shows the S21 peak against the code at the trim point. It was
-drawn by scripts/plot_results.py from the trim search of the same run.
+The trim codes chosen at the five corners on an ideal supply are 17 (tt),
+27 (ss_cold), 9 (ff_hot), 16 (sf_hot) and 18 (fs_cold), so every corner
+keeps four codes or more to spare at each end. In the package of section
+6 they are 14, 23, 8, 14 and 15.
+
+The plot below shows the S21 peak against the code at the trim point, for
+the codes that the bisected trim search measured. It was drawn by
+scripts/plot_results.py (``make plots``) from the same run of
+signoff/lna.toml, with lna_ai and lna_dac extracted.
 
 .. image:: trim_range.png
 
-The S-parameters at tt with the held code are shown below, from the same run.
+The S-parameters at tt with the held code are shown below, from the same
+run.
 
 .. image:: s_parameters_tt.png
 
-5. Operating point
-==================
+5. Operating point and current budget
+=====================================
 
-The currents at tt, 1.8 V and 27 C are listed in this table. They come from
-an .op of the sparam testbench on the same sources (schematic).
+The currents below come from the block bench lna_currents (``make
+currents``), which wires the blocks as in lna_top with a 0 V source in
+each block's supply, on the same sources, with lna_ai and lna_dac
+extracted. The table is at tt, 1.8 V and 27 C, at codes 0, 16 and 31 (the
+held code at tt is 17), beside the typical budget of the specification's
+plan.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Budget
      - Code 0
-     - Code 13
+     - Code 16
      - Code 31
+   * - lna_bias
+     - 0.04 mA
+     - 0.020 mA
+     - 0.020 mA
+     - 0.020 mA
    * - lna_input
+     - 3.5 mA
      - 3.44 mA
      - 3.44 mA
      - 3.44 mA
    * - lna_gain
-     - 2.28 mA
-     - 2.28 mA
-     - 2.28 mA
+     - 1.2 mA
+     - 2.38 mA
+     - 2.38 mA
+     - 2.38 mA
    * - lna_ai (tails and mirror)
-     - 0.87 mA
-     - 1.65 mA
-     - 2.79 mA
+     - 1.5 mA
+     - 1.02 mA
+     - 2.20 mA
+     - 3.22 mA
+   * - lna_dac
+     - 0.2 mA
+     - 0.27 mA
+     - 0.27 mA
+     - 0.27 mA
    * - lna_buffer
-     - 2.99 mA
+     - 3.0 mA
      - 2.98 mA
      - 2.97 mA
-   * - Whole supply, with bias, DAC and reference
-     - 10.03 mA
-     - 10.85 mA
-     - 11.93 mA
+     - 2.96 mA
+   * - lna_decap
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Whole IP
+     - 9.44 mA
+     - 10.11 mA
+     - 11.28 mA
+     - 12.29 mA
+   * - Testbench reference
+     -
+     - 0.060 mA
+     - 0.060 mA
+     - 0.060 mA
    * - X
-     - 1.734 V
-     - 1.703 V
-     - 1.675 V
+     -
+     - 1.723 V
+     - 1.679 V
+     - 1.653 V
    * - VBPL
-     - 0.743 V
-     - 0.632 V
-     - 0.519 V
+     -
+     - 0.745 V
+     - 0.614 V
+     - 0.523 V
 
-6. Layout
+The differences from the budget and their reasons:
+
+- lna_gain runs twice its share, because with 1.2 mA the active
+  inductor's noise reached the output and NF was 6.15 dB at tt (design
+  note 1.11).
+- lna_ai runs 1.02 to 3.22 mA over the codes against about 0.9 to 2.1 mA
+  planned. The DAC steps two units a code so that the trim covers R and C
+  moving together (design review S3), and the tail mirror gives 6.8
+  times the DAC current so that the range is centred on the extracted
+  load at X (design note 1.17).
+- lna_dac draws its 86 units (24 base and 62 switched, two a code) at
+  every code, because a unit that is off dumps its current to VDD.
+- lna_input holds its gm, not its current, near the reciprocal of a
+  resistor drawn like RF (design note 1.18). Its current is 3.44 mA at tt
+  and runs from 2.63 mA at ss_cold to 5.11 mA at ff_hot.
+- lna_bias draws half its share; the reference that makes IBIAS is off
+  the die.
+
+Over the locked corners the whole supply current is 7.62 to 9.30 mA at
+ss_cold (1.7 V) and 14.59 to 17.44 mA at ff_hot (1.9 V), codes 0 to 31,
+the reference included. The power row of section 3 is judged at tt only.
+
+6. Supply, ground and package
+=============================
+
+The follower of lna_buffer has its own supply VDDO and ground VSSO, while
+VDD and VSS feed the bias, the input and gain stages, the active inductor
+and the DAC. The two pairs must be bonded apart and are joined only on the
+board, so the return current of the 50 ohm load never crosses the input
+side's wires. The follower's current sink takes VBN through 10 kohm and is
+bypassed by 1 pF to VSSO, so its gate-source capacitance returns to VSSO.
+
+Each rail pair carries one lna_decap. Its undamped part is a 20 pF MIM.
+Its damped part is 200 pF of NMOS capacitance in inversion behind 3.2 ohm
+of res_high_po, about the characteristic impedance of the 1.2 nH loop
+formed by a supply and a ground wire. lna_decap and lna_buffer are not
+drawn yet.
+
+The package testbench places the wires in this table, each with Q of 30
+at 2.44 GHz. The supply source and both 50 ohm ports are on the board's
+ground. The pad's capacitance, the bias reference and the trim pins are on
+the die's rails, and the trim is run again with the package in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Inductance
+     - Series resistance
+   * - VDD, VDDO, each
+     - 1 nH
+     - 0.511 ohm
+   * - VSS, VSSO, each
+     - 0.2 nH
+     - 0.102 ohm
+   * - RFIN
+     - 1 nH
+     - 0.511 ohm
+
+The figures of the package testbench at the five corners are listed
+below, each at the corner's own supply and temperature, from the same run
+of signoff/lna.toml (bench package, lna_ai and lna_dac extracted). The
+rail impedance is the largest magnitude seen between the die's rails from
+0.1 to 10 GHz, at the held code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - Rollett K, every code
+     - above 1
+     - 3.00
+     - 3.96
+     - 2.35
+     - 3.29
+     - 2.61
+   * - S21 at 2.44 GHz
+     - 11 dB min
+     - 19.42
+     - 19.82
+     - 17.19
+     - 17.65
+     - 20.75
+   * - S11 at 2.44 GHz
+     - -7 dB max
+     - -16.16
+     - -13.18
+     - -13.14
+     - -14.51
+     - -18.37
+   * - Noise figure
+     - 6.5 dB max
+     - 4.83
+     - 4.52
+     - 5.43
+     - 5.56
+     - 4.18
+   * - Peak offset at the trim point
+     - 40 MHz max
+     - 12.0
+     - 5.4
+     - 10.1
+     - 10.0
+     - 10.0
+   * - Trim code
+     -
+     - 14
+     - 23
+     - 8
+     - 14
+     - 15
+   * - Codes to spare
+     - 3 min
+     - 14
+     - 8
+     - 8
+     - 14
+     - 15
+   * - Ring ratio, held code
+     - 0.1 max
+     - 0.0011
+     - 0.0021
+     - 0.0006
+     - 0.0013
+     - 0.0008
+   * - Rail impedance, VDD to VSS
+     -
+     - 2.99 ohm
+     - 3.21 ohm
+     - 2.83 ohm
+     - 3.03 ohm
+     - 2.96 ohm
+   * - Rail impedance, VDDO to VSSO
+     -
+     - 3.32 ohm
+     - 3.58 ohm
+     - 3.14 ohm
+     - 3.35 ohm
+     - 3.30 ohm
+
+The rail impedance peaks between 0.46 and 0.69 GHz. The package trims one
+to four codes lower than the ideal supply (section 4), because the
+inductive rails tilt the broad response of the active inductor (design
+note 4.3). K is smallest at code 31 at every corner.
+
+GROUND_LIMIT_SENTENCE
+
+7. Layout
 =========
 
 lna_ai and lna_dac are drawn by a klayout.db script (``make layout``)
@@ -210,8 +467,8 @@ the mirror image of the other side's.
 
 The drawn cells are summarised in this table. The figures come from the
 extracted layout (Magic, capacitance only) of these sources, by
-``make layout`` and then
-``signoff run signoff/lna_core.toml --only drc,lvs,pex,faults -j 2``:
+``make layout`` and then ``signoff run signoff/lna_core.toml`` (the run of
+section 3):
 the size is the cell's bounding box (lna_dac.area_um2 = 14264 um2), the
 wiring capacitance is the pex figure CELL.wiring_fF, and the devices are
 counted in build/signoff/lna_core/netlists/CELL.spice, each finger of
@@ -235,7 +492,7 @@ lna_dac).
      - 79.4 x 117.6 um
      - 71 MOS, 6 MIM, 6 resistors
      - clean, match
-     - 677 fF
+     - 669 fF
 
 The extraction adds the capacitances in this table to the nodes of lna_ai
 and to VBPL. Each is the sum of the extracted wiring capacitors (Cw) on the
@@ -252,15 +509,15 @@ SA and SB each carry the metal-3 bottom plate of a coupling MIM.
      - Largest to another node
      - Total
    * - X
-     - 35.4 fF
+     - 31.8 fF
      - 26.5 fF
-     - 79.7 fF to GXB
-     - 163.9 fF
+     - 79.6 fF to GXB
+     - 160.3 fF
    * - XB
-     - 32.7 fF
+     - 29.1 fF
      - 24.7 fF
-     - 80.1 fF to GXA
-     - 158.7 fF
+     - 80.0 fF to GXA
+     - 155.0 fF
    * - SA
      - 28.1 fF
      - 0 fF
@@ -272,14 +529,14 @@ SA and SB each carry the metal-3 bottom plate of a coupling MIM.
      - 79.3 fF to GSA
      - 125.6 fF
    * - GXA
-     - 9.5 fF
+     - 9.6 fF
      - 0.2 fF
-     - 80.1 fF to XB
+     - 80.0 fF to XB
      - 99.9 fF
    * - GXB
-     - 8.7 fF
+     - 8.8 fF
      - 0.1 fF
-     - 79.7 fF to X
+     - 79.6 fF to X
      - 99.8 fF
    * - GSA
      - 9.6 fF
@@ -303,22 +560,32 @@ SA and SB each carry the metal-3 bottom plate of a coupling MIM.
      - 597.9 fF
 
 About 80 fF is extracted between the two plates of each coupling MIM on top
-of the MIM itself, equal on the four of them. X carries 62 fF to the rails,
-where the schematic allows 25 fF for its bottom plate and wiring, so the
-resonance will sit lower than on the schematic until the port MIMs are cut
-again.
+of the MIM itself, equal on the four of them. X carries 58 fF to the rails,
+where the first estimate allowed 25 fF for its bottom plate and wiring.
+The active inductor was re-centred on this load (design note 1.17), and
+every row of section 3 is simulated with it.
 
 .. image:: layout_lna_dac.png
 
 .. image:: layout_lna_ai.png
 
-7. Known limitations
+8. Known limitations
 ====================
 
-The loaded Q of the active inductor is about 1, not the 3 planned, so the S21
-peak is broad. The loss PMOS keep 0.09 to 0.15 V of Vov - VSD at code 0, short
-of the 0.2 V planned, and the gain at X expands by up to 1.85 dB near 113 mV
-peak at fs and -20 C. Because the input stage holds its gm rather than its
-current, its current ranges from 2.6 mA at ss_cold to 5.1 mA at ff_hot.
-lna_gain runs 2.4 mA instead of the 1.2 mA planned, which the noise figure
-needs (doc/design_notes.rst).
+- The gain at X expands by up to 0.97 dB to 150 mV peak at fs_cold,
+  inside the 1 dB row of the drawn core but with little margin (section 3).
+- The active inductor's loaded Q at X is 0.5 to 1.2 over the corners and
+  codes (the lna_ai block bench, doc/crossings.rst), not the 3 planned,
+  because G/gm must stay at 1.2 or more at fs and -20 C. The S21 peak is
+  therefore broad.
+- The loss PMOS kept 0.09 to 0.15 V of Vov - VSD at code 0, short of the
+  0.2 V planned, on the schematic of the first landing (design note
+  1.13). That margin has not been measured again since the active
+  inductor was re-centred.
+- lna_gain runs 2.4 mA instead of the 1.2 mA planned, and the input
+  stage's current follows the process and temperature from 2.63 to
+  5.11 mA (section 5).
+- lna_buffer and lna_decap are not drawn. On the die VSS and VSSO share
+  the p-substrate, and 5 ohm between them in the package testbench
+  brought K at ff_hot down to 1.03 on the schematic (design note 4.4).
+- RFOUT reaches its port with no bondwire in the package testbench.

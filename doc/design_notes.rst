@@ -3,7 +3,10 @@ LNA design notes: faults and fixes
 =================================
 
 Each note gives a design fault met while the circuits and benches were
-built, its cause and the fix. Figures come from schematic simulations.
+built, its cause and the fix. Figures come from schematic simulations,
+except where a note names a run of signoff/lna.toml, signoff/lna_core.toml
+or benches/crossings.toml after the drawing of lna_ai and lna_dac, which
+simulate those two blocks from their extracted layout.
 
 1. Circuits
 ===========
@@ -146,7 +149,9 @@ times the DAC current instead of 5.7, the fixed loss share is 370 ohm
 instead of 428 ohm (2.1 um long) to hold G/gm, and the port MIMs are 3 um,
 the smallest that the layout draws clean. With the extracted lna_ai the
 codes at the trim point are 25 (ss_cold), 16 (tt), 16 (sf_hot),
-17 (fs_cold) and 9 (ff_hot).
+17 (fs_cold) and 9 (ff_hot). With the input stage of note 1.18 they are
+27, 17, 16, 18 and 9 (signoff run signoff/lna.toml, sparam), four codes or
+more from either end.
 
 1.18 Input stage bias followed the reference's resistor
 -------------------------------------------------------
@@ -250,6 +255,24 @@ line comes after the corner's supply in the deck that signoff writes, and
 ngspice keeps the last definition, so both benches ran at 1.8 V whatever
 the corner. The supply is now left to the corner.
 
+2.9 Loaded Q of the active inductor bench
+-----------------------------------------
+The lna_ai block bench read Q from the two half-power points of abs(Z)
+at X. The loaded Q is near 1, so at code 0 of sf with low R and C the
+response never fell 3 dB below its peak on the low side within the
+sweep, the measure failed and make crossings stopped. At other corners
+the first falling crossing lay on the low-frequency shelf, below the
+peak, and gave a negative Q. Q is now read from the slope of the phase
+at the peak, which needs no band edge.
+
+2.10 Ground inductance sweep walked the grid
+--------------------------------------------
+The package sweep stepped the ground wires from 0.2 nH up by 0.1 nH,
+each step an sp at all 32 codes, about 7 minutes a step with the
+extracted core. It now tries both ends of the grid and halves the
+interval between the last pass and the first failure
+(lna_measure.search), about 7 steps instead of up to 19.
+
 3. Layout
 =========
 
@@ -313,3 +336,49 @@ of wiring instead of 515.7 fF, of which 188.2 fF goes to VCAS (was
 152.7 fF), 127.9 fF to VDD and 37.9 fF to VSS. DRC (the kit's KLayout
 deck and Magic's full rules) is clean, LVS matches uniquely, and the
 dropped-unit fault is still caught by lvs.
+
+4. Supply and package
+=====================
+
+4.1 Decoupling capacitor without a model
+----------------------------------------
+The damped part of lna_decap was first one NMOS capacitor 6400 um wide.
+The kit's continuous models have no bin for a single device much above
+1000 um, and ngspice stopped with "could not find a valid modelname". The
+part is now eight units of 800 um, each behind its own four res_high_po,
+which is also the shape in which it will be drawn.
+
+4.2 Sink bypass slowed the start-up
+-----------------------------------
+With the follower's sink gate fed through 20 kohm and bypassed by 5 pF to
+VSSO, the settling after power-up at tt went from 1.58 to 3.44 us, and
+every bias node settled late, because the whole VBN tree charges through
+the 40 kohm filter of lna_bias. With 10 kohm and 1 pF the settling is
+1.93 us at tt and 2.18 us at ss_cold, and K in the package at ff_hot is
+1.61 against 1.58 with 5 pF (package and powerup benches, schematic).
+
+4.3 Package raises the trim peak
+--------------------------------
+With the bondwires in place the S21 peak at the trim point moved up by
+about 35 MHz at ff_hot and 55 MHz at ss_cold, one and three codes, on the
+schematic before the core was drawn. The response at X is broad (loaded Q
+near 1), and the inductive rails tilt it by about 0.5 dB between 1.2 and
+3.8 GHz. Making the VDD or the VDDO wire ideal, or returning the pad to
+the board's ground, each removed the whole shift at ff_hot and at
+ss_cold, while a 100 pF undamped MIM on VDD and VSS removed only 8 MHz.
+ff_hot then trimmed to code 2 in the package and missed the three-code
+reserve by one code. The fix was the re-centring of the active inductor
+on its extracted load (note 1.17), which moved the trim codes toward the
+middle of the range. With the extracted core the package trims to 14
+(tt), 23 (ss_cold), 8 (ff_hot), 14 (sf_hot) and 15 (fs_cold), eight codes
+or more from either end (signoff run signoff/lna.toml, bench package).
+
+4.4 Substrate between the two grounds
+-------------------------------------
+VSS and VSSO are apart in the schematic, but both tap the same p-substrate
+on the die. A resistor between them in the package testbench at ff_hot
+gave a smallest K (codes 0 and 31) of 1.95 with 100 ohm, 1.32 with
+20 ohm and 1.03 with 5 ohm (schematic). lna_buffer and lna_decap are not
+drawn yet; when they are, the body ties of the follower and of the VSSO
+decoupling must be drawn away from those on VSS, or the follower placed
+in a deep n-well, and the coupling judged on the extraction.

@@ -92,7 +92,8 @@ and the row or run that covers it.
      - risks s21, nf
      - make target ``crossings`` runs sparam at those crossings outside CI
        and records the result.
-     - doc/crossings.rst, when recorded
+     - ``make -j2 crossings``: eight crossings at both supply ends,
+       recorded in doc/crossings.rst
    * - S3
      - With 24 base and 31 switched units the S21 peak covered 1.32:1 at
        tt. At ss_cold, with the reference's resistor and the MIMs at their
@@ -152,7 +153,7 @@ bondwires. The table below gives each finding in the same form.
        one transient at the held code with X loaded as in lna_top. On the
        first cut it held within 0.65 dB to 150 mV at every corner, so no
        device was resized for it. On the drawn and re-centred core it holds
-       within 0.98 dB (fs_cold).
+       within 0.97 dB (fs_cold).
      - row ai_linearity of signoff/lna_core.toml at every corner, on the
        extracted lna_ai and lna_dac
    * - C5

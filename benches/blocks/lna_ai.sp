@@ -56,11 +56,15 @@ foreach c 0 8 15 16 24 31
   ac dec 200 0.2g 8g
   let zx = mag(v(x))
   let dzx = deriv(zx)
+  * The loaded Q is near 1, so at some codes and corners the response has
+  * no half-power point below its peak in the band. Q is read from the
+  * slope of the phase at the peak instead, which for a parallel RLC is
+  * d(phase)/df = -2 Q / f0.
+  let dph = deriv(ph(v(x)))
   meas ac zpk max zx
   meas ac fpk when dzx=0 fall=1
-  meas ac flo when zx=zpk/sqrt(2) rise=1
-  meas ac fhi when zx=zpk/sqrt(2) fall=1
-  let q = fpk/(fhi-flo)
+  meas ac dphpk find dph when dzx=0 fall=1
+  let q = -fpk*dphpk/2
   echo "$c  $iddv  $vbv  $&fpk  $&zpk  $&q"
 end
 .endc

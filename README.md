@@ -11,27 +11,27 @@ medband-ailna is a single-ended receive LNA for 2.44 GHz on SKY130 (sky130A, 1.8
 
 ## 1. Results
 
-The table gives every row of the specification with its worst value over the five corners and their supply and temperature points. The figures come from `signoff run signoff/lna.toml` on these sources, simulated from the schematic (lna_ai and lna_dac are drawn and pass DRC and LVS, but these rows do not simulate their extraction yet), on 2026-12-24.
+The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` on these sources on 2026-12-24. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
 
 | Row | Condition | Limit | Worst | At |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 16.50 dB | ff_hot, 1.7 V, 85 C |
-| Peak offset | trim point, each corner | 40 MHz max | 14.4 MHz | tt |
-| Noise figure | 290 K source, 45 points | 6.5 dB max | 5.75 dB | ss_cold, 1.7 V, 85 C |
+| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 16.24 dB | ff_hot, 1.7 V, 85 C |
+| Peak offset | trim point, each corner | 40 MHz max | 12.7 MHz | sf_hot |
+| Noise figure | 290 K source, 45 points | 6.5 dB max | 5.72 dB | ss_cold, 1.7 V, 85 C |
 | Noise figure, stretch | tt | 5 dB max | 4.85 dB | tt |
-| S11 | held code, 45 points | -7 dB max | -11.50 dB | ss_cold, 1.7 V, 85 C |
-| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 143.6 | ss_cold, 1.9 V, -20 C |
-| Ring ratio | pulse, 32 codes | 0.1 max | 0.0027 | ss_cold |
-| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0024 | ss_cold, 1.7 V, 85 C |
-| Settling | supply ramp of 1 us | 5 us max | 1.76 us | ss_cold |
-| Tone gain after power-up | every corner | 11 dB min | 17.43 dB | ff_hot |
-| Power | tt | 34 mW max | 19.54 mW | tt |
-| Input P1dB | tt | -30 dBm min | -25.85 dBm | tt |
-| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 17.31 dB | tt, 85 C |
-| Peak offset under mismatch | 12 samples | 40 MHz max | 12.5 MHz | tt |
+| S11 | held code, 45 points | -7 dB max | -11.48 dB | ss_cold, 1.7 V, 85 C |
+| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 118.8 | ss_cold, 1.9 V, -20 C |
+| Ring ratio | pulse, 32 codes | 0.1 max | 0.0025 | ss_cold |
+| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0023 | ss_cold, 1.7 V, 85 C |
+| Settling | supply ramp of 1 us | 5 us max | 2.36 us | ss_cold |
+| Tone gain after power-up | every corner | 11 dB min | 17.30 dB | ff_hot |
+| Power | tt | 34 mW max | 20.53 mW | tt |
+| Input P1dB | tt, bias settled | -30 dBm min | -25.46 dBm | tt |
+| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 17.15 dB | tt, 85 C |
+| Peak offset under mismatch | 12 samples | 40 MHz max | 9.3 MHz | tt |
 | Model against transistors | tt | 1 dB max | not built | |
 
-Every row but the last is met on the schematic. The open items, the Verilog-A model, the drawn core and the planted faults, are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+Every row but the last is met. The same run meets the project's own rows: K, S21, S11, NF, peak offset, three codes to spare and the ring ratio with the supply and ground through bondwires (worst K 2.35 at ff_hot), mu and abs(Delta) at every code, the ring ratio under mismatch, and a settled compression reading. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.97 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The crossings of passives against transistors are in `doc/crossings.rst`. The open items, the Verilog-A model and its planted fault, are listed in `signoff/pending`.
 
 ## 2. Pins
 
@@ -54,9 +54,10 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 |---|---|
 | `make` | runs the sparam testbench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the unit tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make package-sweep` | steps the ground wires of the package bench at tt and prints the largest at which K stays above 1 |
+| `make package-sweep` | bisects the ground wires of the package bench at tt and ff_hot for the largest at which K stays above 1 |
 | `make -j2 crossings` | runs sparam at both supply ends, powerup and every block bench at each crossing of process, passives and temperature outside the locked corners (doc/crossings.rst) |
 | `make servo` | prints the loop gain and phase margin of the input stage's current servo at every corner and crossing |
+| `make currents` | prints each block's supply current at codes 0, 16 and 31 at the locked corners |
 | `make plots` | redraws the datasheet plots from the last whole sign-off run |
 | `make layout` | draws lna_dac and lna_ai into build/layout, with Magic's device generator for the devices |
 | `make layout-plots` | redraws the datasheet pictures of the drawn cells |
