@@ -440,7 +440,19 @@ to four codes lower than the ideal supply (section 4), because the
 inductive rails tilt the broad response of the active inductor (design
 note 4.3). K is smallest at code 31 at every corner.
 
-GROUND_LIMIT_SENTENCE
+The ground wires set the stability margin in the package. ``make
+package-sweep`` (benches/package_sweep.toml, lna_ai and lna_dac
+extracted, run on these sources) steps VSS and VSSO together in 0.1 nH
+steps and bisects for the largest at which K stays above 1 at every code
+from 0.1 to 10 GHz. That is 0.3 nH at tt (K 1.44, and 0.64 at 0.4 nH) and
+0.2 nH at ff_hot (K 2.35, and 0.83 at 0.3 nH), each ground wire. So each
+ground must be bonded with 0.2 nH or less, which takes several wires or
+down-bonds in parallel. K is smallest at code 31 and at 10 GHz, the top
+of the specification's band, and was not simulated above it. The VSS
+wire matters most: at ff_hot with one wire at 0.3 nH and the other at
+0.2 nH, K is 1.16 with VSS at 0.3 nH and 1.92 with VSSO at 0.3 nH (a
+scratch run of the package testbench at code 31, not part of the
+sweep).
 
 7. Layout
 =========
@@ -589,3 +601,5 @@ every row of section 3 is simulated with it.
   the p-substrate, and 5 ohm between them in the package testbench
   brought K at ff_hot down to 1.03 on the schematic (design note 4.4).
 - RFOUT reaches its port with no bondwire in the package testbench.
+- Each ground wire must stay at 0.2 nH or less for K above 1 at ff_hot
+  (section 6).

@@ -382,3 +382,13 @@ gave a smallest K (codes 0 and 31) of 1.95 with 100 ohm, 1.32 with
 drawn yet; when they are, the body ties of the follower and of the VSSO
 decoupling must be drawn away from those on VSS, or the follower placed
 in a deep n-well, and the coupling judged on the extraction.
+
+4.5 Ground inductance leaves little room
+----------------------------------------
+The package sweep (``make package-sweep``, lna_ai and lna_dac extracted)
+found K above 1 at every code up to 0.3 nH on each ground wire at tt, but
+only up to 0.2 nH at ff_hot, the value that the package testbench
+assumes: at 0.3 nH K falls to 0.83 at code 31 and 10 GHz. The VSS wire,
+shared by the input stage, the gain stage and the active inductor,
+matters more than VSSO. No circuit change was tried for it. The
+datasheet asks for 0.2 nH or less on each ground.
