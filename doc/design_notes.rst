@@ -1,6 +1,6 @@
-=================================
+==================================
 LNA design notes: faults and fixes
-=================================
+==================================
 
 Each note gives a design fault met while the circuits and benches were
 built, its cause and the fix. Figures come from schematic simulations,
