@@ -60,8 +60,12 @@ The figures are for the conditions in this table.
 
 The rows below are the specification's, with the worst value over each
 row's points. They come from ``signoff run signoff/lna.toml`` on these
-sources on 2026-12-24 (``make signoff``, 2154 s of wall time beside the
-run of signoff/lna_core.toml and other runs). lna_ai and lna_dac are
+circuits and layouts on 2026-12-24 (``make signoff``, 2154 s of wall time
+beside the run of signoff/lna_core.toml and other runs). Since that run
+the trim search and the stability deck change the code by altering the
+trim sources instead of resetting the deck; where compared (stability at
+ff_hot, 1.9 V, -20 C; sparam and package at ff_hot) the figures are the
+same to the last digit (design note 2.11). lna_ai and lna_dac are
 simulated from their extracted layout (Magic, capacitance only, section
 7), the other blocks from their schematics. The Verilog-A model is not
 built.

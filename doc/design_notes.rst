@@ -273,6 +273,21 @@ extracted core. It now tries both ends of the grid and halves the
 interval between the last pass and the first failure
 (lna_measure.search), about 7 steps instead of up to 19.
 
+2.11 Reset at every code
+------------------------
+With lna_ai and lna_dac extracted, a whole run of both configurations
+took 1934 s of wall time in CI, over its 30 minutes. A reset parses the
+whole deck again, and the trim search, the K at every code and the
+stability deck reset at every code: an sp deck over 8 codes took 45 to
+73 s with a reset at each and 20 to 25 s without (ngspice alone on the
+extracted tt deck). Where the only elements that read the code are the
+five steady trim sources, the code is now changed by altering them, and
+each operating point starts from the last one. Stability at ff_hot,
+1.9 V, -20 C, and sparam and package at ff_hot gave the same figures to
+the last digit both ways, and a test trims a switched tank both ways in
+ngspice. The kick deck keeps its reset, which cost nothing measurable
+there.
+
 3. Layout
 =========
 

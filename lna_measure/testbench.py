@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -55,23 +56,54 @@ def netlist(header, cells, parts, root=".", extra=()):
     return "\n".join(lines)
 
 
+TRIM_BITS = (4, 3, 2, 1, 0)
+_SOURCE = re.compile(r"([ve])t([0-4])", re.IGNORECASE)
+_USES_CODE = re.compile(r"\{[^}]*\bcode\b[^}]*\}", re.IGNORECASE)
+
+
+def trim_sources(text):
+    """The sources that drive T4 to T0 from the code, where a code change can alter them.
+
+    A code change by alterparam needs a reset, which parses the whole deck
+    again (about 0.8 s with the extracted core). Where the only elements
+    that read the code are five steady sources VT4 to VT0 (value vdd times
+    the bit) or ET4 to ET0 (gain the bit), the code is changed by altering
+    them, and the operating point then starts from the last one. Returns
+    {bit: (kind, name)}, or {} when the deck does not allow it.
+    """
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")) or not _USES_CODE.search(line):
+            continue
+        match = _SOURCE.fullmatch(words[0])
+        if not match or any(shape in line.lower() for shape in ("pwl", "pulse", "sin(", "exp(")):
+            return {}
+        if match.group(1).lower() == "v" and not _USES_CODE.search(line).group(0).replace(" ", "").lower().startswith("{vdd*"):
+            return {}
+        found[int(match.group(2))] = (match.group(1).lower(), words[0].lower())
+    return found if sorted(found) == sorted(TRIM_BITS) and len({kind for kind, _ in found.values()}) == 1 else {}
+
+
 class Testbench:
     __test__ = False
 
     """One ngspice start holding the whole LNA and its testbench parts."""
 
-    def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp):
+    def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp, code_sources=None):
         self.simulator = simulator
         self.vdd, self.temp = vdd, temp
         self.trim_vdd, self.trim_temp = trim_vdd, trim_temp
         self.code = None
+        self.code_sources = dict(code_sources or {})
+        self.point = None
 
     @classmethod
     def from_environment(cls, simulator, parts, extra=()):
         text = netlist(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), parts, extra=extra)
         simulator.load(text)
         return cls(simulator, number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
-                   number("SIGNOFF_TRIM_VDD"), number("SIGNOFF_TRIM_TEMP"))
+                   number("SIGNOFF_TRIM_VDD"), number("SIGNOFF_TRIM_TEMP"), trim_sources(text))
 
     # ----------------------------------------------------------------------
     # operating point
@@ -81,12 +113,34 @@ class Testbench:
         if code not in CODES:
             raise BenchError(f"trim code {code} is outside 0 to 31")
         run = self.simulator.command
+        self.last_temp, self.last_parameters = temp, dict(parameters)
         run(f"alterparam vdd={vdd:g}")
         run(f"alterparam code={code:d}")
         for name, value in parameters.items():
             run(f"alterparam {name}={value:g}")
         run("reset")
         run(f"option temp={temp:g}")
+        self.code = code
+        self.point = vdd
+
+    def switch_code(self, code):
+        """Another code at the present point: the trim sources are altered
+        where the deck allows it (trim_sources), else the point is set again.
+        Only the code's sources change, so a set_point must come before any
+        other parameter is changed."""
+        if code not in CODES:
+            raise BenchError(f"trim code {code} is outside 0 to 31")
+        if self.point is None:
+            raise BenchError("switch_code needs a point set first")
+        if not self.code_sources:
+            self.set_point(self.point, self.last_temp, code, **self.last_parameters)
+            return
+        for bit, (kind, name) in self.code_sources.items():
+            on = (code >> bit) & 1
+            if kind == "v":
+                self.simulator.command(f"alter {name} dc = {self.point * on:g}")
+            else:
+                self.simulator.command(f"alter {name} gain = {on:d}")
         self.code = code
 
     def at_trim_point(self, code, **parameters):
@@ -129,8 +183,9 @@ class Testbench:
     def rollett_k_by_code(self, start, stop, per_decade, **parameters):
         """Smallest Rollett K over start to stop at every code, at the corner."""
         k = {}
+        self.at_corner(CODES[0], **parameters)
         for code in CODES:
-            self.at_corner(code, **parameters)
+            self.switch_code(code)
             frequency, s = self.sparameters(start, stop, per_decade, linear=False)
             k[code] = rf.rollett_k_min(rf.two_port(frequency, s), start, stop)
             self.simulator.command("destroy all")
@@ -173,14 +228,18 @@ class Testbench:
         The peak rises with the code, so the search bisects for the two codes
         that bracket target and then measures one more on each side. Any
         measured peak out of order stops the search, because the law it
-        leans on no longer holds. full=True measures every code.
+        leans on no longer holds. full=True measures every code. The first
+        code sets the trim point, and the others only switch the code.
         """
         peaks, edges = {}, set()
 
         def measure(code):
             if code in peaks:
                 return peaks[code]
-            self.at_trim_point(code)
+            if peaks:
+                self.switch_code(code)
+            else:
+                self.at_trim_point(code)
             found = self.s21_peak(*sweep)
             peaks[code] = found.frequency
             if found.at_edge:

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lna_measure.ngspice import SimulationError
-from lna_measure.testbench import BenchError, Testbench, netlist
+from lna_measure.testbench import BenchError, Testbench, netlist, trim_sources
 
 # ngspice netlist whose resonance is known for every code
 RESONATOR = """* tuned two-port
@@ -131,6 +131,123 @@ def test_edge_peak_is_never_chosen():
 def test_code_out_of_range():
     with pytest.raises(BenchError, match="outside"):
         bench(FakeSimulator(lambda code: 2.44e9)).at_corner(32)
+
+
+# code changes by altering the trim sources
+PINS = """VT4 T4 0 {vdd*floor(code/16)}
+VT3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0 T0 0 {vdd*(code-2*floor(code/2))}
+"""
+
+# Each bit that is one takes a binary-weighted capacitor off the tank: the
+# capacitor sees V(x) times (1 - bit) from a behavioural source, and its
+# current is drawn from x again, so it acts as (1 - bit) C at x. (A
+# switch would keep its state from the last operating point.) The
+# resonance of 1 nH rises from that of 3p + 3.1p at code 0 to that of 3p.
+SWITCHED = """* switched tank
+.param code=0 vdd=1.8
+""" + PINS + """V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+R1 p1 x 1k
+L1 x 0 1n
+CBASE x 0 3p
+R2 x 0 300
+R3 x p2 1k
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+""" + "".join(f"B{b} y{b} 0 V = v(x)*(1-v(T{b})/1.8)\nVS{b} y{b} z{b} 0\nCB{b} z{b} 0 {0.1 * 2 ** b:g}p\n"
+              f"F{b} x 0 VS{b} 1\n" for b in range(5)) + ".end\n"
+
+
+def switched_resonance(code):
+    removed = sum(0.1e-12 * 2 ** b for b in range(5) if (code >> b) & 1)
+    return 1 / (2 * math.pi * math.sqrt(1e-9 * (6.1e-12 - removed)))
+
+
+def test_trim_sources_found():
+    found = trim_sources(PINS)
+    assert found == {4: ("v", "vt4"), 3: ("v", "vt3"), 2: ("v", "vt2"), 1: ("v", "vt1"), 0: ("v", "vt0")}
+    controlled = PINS.replace("VT", "ET").replace(" 0 {vdd*", " 0 VDD 0 {")
+    assert {kind for kind, _ in trim_sources(controlled).values()} == {"e"}
+
+
+@pytest.mark.parametrize("deck", [
+    PINS.replace("VT0 T0 0 {vdd*(code-2*floor(code/2))}", "VT0 T0 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 1u 1.8)"),
+    PINS + "C9 x 0 {1p*code}\n",
+    "\n".join(PINS.splitlines()[:4]),
+    PINS.replace("VT4 T4 0", "ET4 T4 0 VDD 0"),
+    PINS.replace("{vdd*floor(code/16)}", "{1.2*floor(code/16)}"),
+    "",
+])
+def test_trim_sources_refused(deck):
+    assert trim_sources(deck) == {}
+
+
+class AlterSimulator(FakeSimulator):
+    """Reads the code from the altered trim sources as well."""
+
+    def __init__(self, peak_of_code, vdd):
+        super().__init__(peak_of_code)
+        self.vdd, self.pins = vdd, {}
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("alter vt"):
+            words = text.split()
+            self.pins[int(words[1][2])] = float(words[-1])
+            if len(self.pins) == 5:
+                self.code = sum(round(self.pins[b] / self.vdd) << b for b in range(5))
+
+
+def test_switch_code_alters_each_bit():
+    fake = AlterSimulator(lambda code: 2.44e9, vdd=1.8)
+    testbench = Testbench(fake, vdd=1.8, temp=27, trim_vdd=1.8, trim_temp=27, code_sources=trim_sources(PINS))
+    testbench.at_corner(0)
+    fake.commands.clear()
+    testbench.switch_code(22)
+    assert fake.commands == ["alter vt4 dc = 1.8", "alter vt3 dc = 0", "alter vt2 dc = 1.8",
+                             "alter vt1 dc = 1.8", "alter vt0 dc = 0"]
+    assert fake.code == 22 and testbench.code == 22
+
+
+def test_switch_code_needs_a_point_and_a_code():
+    testbench = Testbench(FakeSimulator(lambda code: 2.44e9), 1.8, 27, 1.8, 27, trim_sources(PINS))
+    with pytest.raises(BenchError, match="point"):
+        testbench.switch_code(3)
+    testbench.at_corner(0)
+    with pytest.raises(BenchError, match="outside"):
+        testbench.switch_code(32)
+
+
+def test_switch_code_without_sources_sets_the_point():
+    fake = FakeSimulator(lambda code: 2.44e9)
+    testbench = bench(fake)
+    testbench.at_corner(0, step0=0.5)
+    fake.commands.clear()
+    testbench.switch_code(7)
+    assert fake.commands == ["alterparam vdd=1.7", "alterparam code=7", "alterparam step0=0.5",
+                             "reset", "option temp=85"]
+
+
+def test_trim_by_alter_matches_trim_by_reset():
+    rising = np.cumsum(np.random.default_rng(3).uniform(5e6, 60e6, 32)) + 1.6e9
+    quick = AlterSimulator(lambda code: rising[code], vdd=1.8)
+    plain = FakeSimulator(lambda code: rising[code])
+    altered = Testbench(quick, 1.7, 85, 1.8, 27, trim_sources(PINS)).trim()
+    assert altered == bench(plain).trim()
+    assert sum(command.startswith("reset") for command in quick.commands) == 1
+
+
+def test_switched_tank_trims_alike_both_ways(simulator):
+    results = []
+    for sources in (trim_sources(SWITCHED), {}):
+        simulator.load(SWITCHED)
+        results.append(Testbench(simulator, 1.8, 27, 1.8, 27, sources).trim(sweep=(1.5e9, 3.5e9, 401)))
+    (code, peaks), (code_reset, peaks_reset) = results
+    expected = min(range(32), key=lambda c: abs(switched_resonance(c) - 2.44e9))
+    assert code == code_reset == expected
+    assert peaks == pytest.approx(peaks_reset, rel=1e-9)
+    assert peaks[code] == pytest.approx(switched_resonance(code), rel=3e-3)
 
 
 # assembly

@@ -11,7 +11,7 @@ medband-ailna is a single-ended receive LNA for 2.44 GHz on SKY130 (sky130A, 1.8
 
 ## 1. Results
 
-The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` on these sources on 2026-12-24. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
+The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` on these circuits and layouts on 2026-12-24. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
 
 | Row | Condition | Limit | Worst | At |
 |---|---|---|---|---|
