@@ -288,6 +288,16 @@ the last digit both ways, and a test trims a switched tank both ways in
 ngspice. The kick deck keeps its reset, which cost nothing measurable
 there.
 
+2.12 Compression run ended the sign-off
+---------------------------------------
+With the resets gone CI still took 1831 s. signoff starts the runs in the
+order of the rows, so the single p1db run (663 s) started only at 1163 s,
+once every sparam, stability, kick and powerup run had started, and it
+ended last, while signoff/lna_core.toml, run beside it with 8 jobs of its
+own, had taken half the cores until 1018 s. make signoff now gives
+signoff/lna_core.toml 4 jobs, so that signoff/lna.toml reaches its
+compression run sooner; the figures are unchanged.
+
 3. Layout
 =========
 
