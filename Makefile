@@ -26,17 +26,12 @@ layout-plots: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_ai.gds doc/layout_lna_ai.png
 
 # Both configurations run side by side, each with its own log, which is
-# printed whole once both have ended. signoff/lna.toml has the long chain
-# of runs and ends with its single compression run, so signoff/lna_core.toml
-# takes 4 of the 8 jobs and lna.toml gets the larger share of the cores.
-CORE_JOBS := 4
-
+# printed whole once both have ended.
 signoff:
 	@mkdir -p build; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=""; [ "$$name" = lna_core ] && jobs="-j $(CORE_JOBS)"; \
-	  ( start=$$(date +%s); signoff run $$config $$jobs > build/$$name.signoff.log 2>&1; status=$$?; \
+	  ( start=$$(date +%s); signoff run $$config > build/$$name.signoff.log 2>&1; status=$$?; \
 	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" >> build/$$name.signoff.log; \
 	    exit $$status ) & pids="$$pids $$!"; \
 	done; \

@@ -288,15 +288,20 @@ the last digit both ways, and a test trims a switched tank both ways in
 ngspice. The kick deck keeps its reset, which cost nothing measurable
 there.
 
-2.12 Compression run ended the sign-off
----------------------------------------
+2.12 CI over its 30 minutes
+---------------------------
 With the resets gone CI still took 1831 s. signoff starts the runs in the
 order of the rows, so the single p1db run (663 s) started only at 1163 s,
 once every sparam, stability, kick and powerup run had started, and it
-ended last, while signoff/lna_core.toml, run beside it with 8 jobs of its
-own, had taken half the cores until 1018 s. make signoff now gives
-signoff/lna_core.toml 4 jobs, so that signoff/lna.toml reaches its
-compression run sooner; the figures are unchanged.
+ended last. Giving signoff/lna_core.toml 4 of the 8 jobs, so that
+signoff/lna.toml would reach its compression run sooner, started it at
+1115 s and the whole run took 1867 s, so that change was taken out. The
+runs of signoff/lna.toml alone fill the 8 cores for about 1780 s (the sum
+of their times over 8), so the time must come from the benches
+themselves: the ring transients of kick and sparam and the stability
+sweep cost 2.5 times as much per step or point with the extracted lna_dac
+as with its schematic. This is open: the last three CI runs took 1934,
+1831 and 1867 s.
 
 3. Layout
 =========
