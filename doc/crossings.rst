@@ -12,7 +12,7 @@ the resistors and capacitors both high or both low, each at its own end of
 the temperature range. Every crossing is trimmed at 1.8 V and 27 C like the
 locked corners, and its rows are read at 1.7 V and at 1.9 V.
 
-``make -j2 crossings`` ran on these sources on 2026-12-24. For each
+``make -j2 crossings`` ran on these circuits and layouts on 2026-12-24. For each
 crossing it runs sparam at both supply ends, then powerup and the block
 benches lna_input, lna_input_servo and lna_ai at the crossing's own
 supply (1.7 V). The target now also runs the block bench lna_currents,

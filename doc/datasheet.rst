@@ -46,7 +46,9 @@ The figures are for the conditions in this table.
    * - IBIAS
      - the output of a beta-multiplier reference on res_high_po (its
        testbench part cgm_reference), 20 uA at tt and 27 C, 14.5 uA at ss,
-       high R, 1.7 V, -20 C, and 28.6 uA at ff, low R, 1.9 V, 85 C
+       high R, 1.7 V, -20 C, and 28.6 uA at ff, low R, 1.9 V, 85 C (a
+       supply ramp and .op of the reference with lna_bias at 30 points,
+       schematic, design note 2.3)
    * - Supply and ground
      - ideal, with VDDO tied to VDD and VSSO to VSS, for the rows of
        section 3; through the bondwires of section 6 for its rows
@@ -446,7 +448,8 @@ note 4.3). K is smallest at code 31 at every corner.
 
 The ground wires set the stability margin in the package. ``make
 package-sweep`` (benches/package_sweep.toml, lna_ai and lna_dac
-extracted, run on these sources) steps VSS and VSSO together in 0.1 nH
+extracted, run on these circuits and layouts on 2026-12-24) steps VSS
+and VSSO together in 0.1 nH
 steps and bisects for the largest at which K stays above 1 at every code
 from 0.1 to 10 GHz. That is 0.3 nH at tt (K 1.44, and 0.64 at 0.4 nH) and
 0.2 nH at ff_hot (K 2.35, and 0.83 at 0.3 nH), each ground wire. So each

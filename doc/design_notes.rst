@@ -300,8 +300,8 @@ runs of signoff/lna.toml alone fill the 8 cores for about 1780 s (the sum
 of their times over 8), so the time must come from the benches
 themselves: the ring transients of kick and sparam and the stability
 sweep cost 2.5 times as much per step or point with the extracted lna_dac
-as with its schematic. This is open: the last three CI runs took 1934,
-1831 and 1867 s.
+as with its schematic. This is open: CI runs on the same day took 1934,
+1831, 1867 and 1941 s.
 
 3. Layout
 =========

@@ -4,9 +4,8 @@ lna_currents block bench: supply current of each block at three codes
 * ==========================================================================
 * The blocks are wired as in lna_top, but each takes VDD through its own
 * 0 V source, so that its current can be read apart (positive into the
-* block). RFIN sits on the
-* fixture and RFOUT on 50 ohm, as in the sparam testbench. The supply and
-* temperature are the corner's.
+* block). RFIN sits on the fixture and RFOUT on 50 ohm, as in the sparam
+* testbench. The supply and temperature are the corner's.
 
 .include benches/parts/rf_fixture.spice
 .include benches/parts/cgm_reference.spice
