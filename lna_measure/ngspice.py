@@ -3,12 +3,11 @@
 # ==========================================================================
 
 import ctypes
+import ctypes.util
 import os
 import re
 
 import numpy as np
-
-LIBRARY_PATH = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
 # Issued before every netlist. libngspice looks for .spiceinit only in the
 # working directory and $HOME, never in $SPICE_USERINIT_DIR, so these are
@@ -50,6 +49,20 @@ def error_lines(lines):
                 break
             failures.append(following)
     return failures
+
+
+def library_path(environment=os.environ, find=ctypes.util.find_library):
+    """libngspice as NGSPICE_LIBRARY names it, else from the system's library search."""
+    named = environment.get("NGSPICE_LIBRARY")
+    if named:
+        if not os.path.isfile(named):
+            raise SimulationError(f"NGSPICE_LIBRARY = {named} is not a file")
+        return named
+    found = find("ngspice")
+    if not found:
+        raise SimulationError("libngspice is not in the system's library search; "
+                              "install it or set NGSPICE_LIBRARY")
+    return found
 
 
 # ==========================================================================
@@ -145,7 +158,7 @@ _library = None
 def _shared_library():
     global _library
     if _library is None:
-        _library = _Library(LIBRARY_PATH)
+        _library = _Library(library_path())
     return _library
 
 

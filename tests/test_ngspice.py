@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from lna_measure.ngspice import SimulationError, Simulator, error_lines
+from lna_measure.ngspice import SimulationError, Simulator, error_lines, library_path
 from lna_measure.rf import db, peak, value_at
 
 TANK_L = 10e-9
@@ -155,3 +155,24 @@ def test_clean_log_has_no_error_lines():
            "Using SPARSE 1.3 as Direct Linear Solver", "No. of Data Rows : 301",
            "Note: Compatibility modes selected: hs a"]
     assert error_lines(log) == []
+
+
+# finding the library
+def test_library_named_by_environment(tmp_path):
+    named = tmp_path / "libngspice.so"
+    named.write_bytes(b"")
+    found = library_path({"NGSPICE_LIBRARY": str(named)}, find=lambda name: None)
+    assert found == str(named)
+
+
+def test_library_from_system_search():
+    asked = []
+    found = library_path({}, find=lambda name: asked.append(name) or "libngspice.so.0")
+    assert (found, asked) == ("libngspice.so.0", ["ngspice"])
+
+
+def test_library_missing_fails(tmp_path):
+    with pytest.raises(SimulationError, match="library search"):
+        library_path({}, find=lambda name: None)
+    with pytest.raises(SimulationError, match="not a file"):
+        library_path({"NGSPICE_LIBRARY": str(tmp_path / "nokit.so")}, find=lambda name: "x")
