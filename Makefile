@@ -4,17 +4,24 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit layout layout-plots signoff pending crossings servo currents package-sweep plots clean
+.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
 	signoff sim signoff/lna.toml sparam --corner tt
 
 # what CI runs
-test: unit layout signoff pending
+test: model unit layout signoff pending
 
-unit:
+unit: model
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+# behavioural model, compiled for ngspice's osdi
+model: build/model/lna_model.osdi
+
+build/model/lna_model.osdi: model/lna_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn lna_dac and lna_ai, into build/layout
 layout:

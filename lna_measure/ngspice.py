@@ -2,10 +2,13 @@
 # ngspice.py    Synchronous libngspice session through ctypes
 # ==========================================================================
 
+import atexit
 import ctypes
 import ctypes.util
 import os
 import re
+import shutil
+import tempfile
 
 import numpy as np
 
@@ -65,6 +68,30 @@ def library_path(environment=os.environ, find=ctypes.util.find_library):
     return found
 
 
+def osdi_files(environment=os.environ):
+    """Compiled Verilog-A that signoff's .spiceinit loads ([spice] osdi).
+
+    libngspice does not read that file, so its osdi lines are taken from
+    $SPICE_USERINIT_DIR and sent as commands.
+    """
+    folder = environment.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = os.path.join(folder, ".spiceinit")
+    if not os.path.isfile(path):
+        return []
+    files = []
+    with open(path) as init:
+        for line in init:
+            words = line.split(maxsplit=1)
+            if len(words) == 2 and words[0].lower() == "osdi":
+                files.append(words[1].strip().strip("'\""))
+    for file in files:
+        if not os.path.isfile(file):
+            raise SimulationError(f"{path} loads {file}, which is missing; run make model")
+    return files
+
+
 # ==========================================================================
 # ctypes declarations
 # ==========================================================================
@@ -102,6 +129,8 @@ class _Library:
         self.lines = []
         self.exit_status = None
         self.owner = None
+        self.starts = 0
+        self._copies = {}
 
         self.handle.ngSpice_Init.argtypes = [_SendChar, _SendStat, _ControlledExit,
                                              ctypes.c_void_p, ctypes.c_void_p,
@@ -130,9 +159,30 @@ class _Library:
         if status != 0:
             raise SimulationError(f"ngSpice_Init returned {status}")
         self.exit_status = None
+        self.starts += 1
         if self.owner is not None:
             self.owner._loaded = False
         self.owner = None
+
+    def osdi_path(self, file):
+        """The path to give the osdi command, a fresh copy after a restart.
+
+        After ngSpice_Init has run again, osdi on a file that this process
+        has loaded before registers no devices, so a copy under a new name
+        is loaded instead.
+        """
+        if self.starts <= 1:
+            return file
+        key = (self.starts, file)
+        if key not in self._copies:
+            if not self._copies:
+                folder = tempfile.mkdtemp(prefix="lna_osdi_")
+                atexit.register(shutil.rmtree, folder, True)
+                self._folder = folder
+            copy = os.path.join(self._folder, f"start{self.starts}_{os.path.basename(file)}")
+            shutil.copyfile(file, copy)
+            self._copies[key] = copy
+        return self._copies[key]
 
     def _on_output(self, text, ident, user):
         line = text.decode(errors="replace").rstrip("\r\n")
@@ -173,10 +223,11 @@ class Simulator:
     replaces the circuit and plots of any other.
     """
 
-    def __init__(self):
+    def __init__(self, osdi=None):
         self._library = _shared_library()
         self.log = []
         self._loaded = False
+        self.osdi = osdi_files() if osdi is None else list(osdi)
 
     def _run(self, command):
         library = self._library
@@ -208,6 +259,9 @@ class Simulator:
             self._clear()
         for command in SETUP_COMMANDS:
             self._run(command)
+        # A removed circuit takes the models of its osdi files with it.
+        for file in self.osdi:
+            self._run(f"osdi {self._library.osdi_path(file)}")
 
         lines = netlist_text.splitlines()
         if sum(1 for line in lines if line.strip()) < 2:
