@@ -155,15 +155,196 @@ def card(values, name="lna_behavioural"):
     return f".model {name} {MODULE} {fields}"
 
 
-def deck(values, temp, extra=()):
-    """The model between two 50 ohm ports; extra lines go before .end."""
+def deck(values, temp, tone=0.0, extra=()):
+    """The model between two 50 ohm ports, port 1 carrying a 2.44 GHz tone
+    of amplitude tone behind its 50 ohm; extra lines go before .end."""
     return "\n".join([
         "* LNA model",
         card(values),
         "NLNA   P1     P2     lna_behavioural",
-        "V1     P1     0      dc 0 ac 1 portnum 1 z0 50",
+        f"V1     P1     0      dc 0 ac 1 sin(0 {tone:g} 2.44e9) portnum 1 z0 50",
         "V2     P2     0      dc 0 ac 0 portnum 2 z0 50",
         f".temp {temp:g}",
         *extra,
         ".end",
     ])
+
+
+# ==========================================================================
+# compression of the gm stage: isat of isat tanh(gm v / isat)
+# ==========================================================================
+
+def tanh_describing(x):
+    """Fundamental of tanh(x sin t) over x, 1 at small x."""
+    x = np.atleast_1d(np.asarray(x, dtype=float))
+    angle = (np.arange(512) + 0.5) * 2 * np.pi / 512
+    fundamental = 2 * np.mean(np.tanh(np.outer(x, np.sin(angle))) * np.sin(angle), axis=1)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        result = np.where(x > 1e-9, fundamental / np.where(x > 1e-9, x, 1), 1.0)
+    return result
+
+
+def fit_saturation(amplitudes, currents, lowest_db=0.1, highest_db=3.0):
+    """isat from the fundamental current into X against the drive amplitude.
+
+    The lowest drive gives the small-signal gm. Each level compressed by
+    lowest_db to highest_db gives isat through the describing function of
+    tanh, and the median is returned. Levels that expand are not used.
+    """
+    amplitudes = increasing(amplitudes, "amplitudes", minimum_length=3)
+    currents = np.abs(finite_array(currents, "currents", minimum_length=3, complex_allowed=True))
+    same_length(amplitudes, currents, "amplitudes", "currents")
+    if amplitudes[0] <= 0 or np.any(currents == 0):
+        raise FitError("amplitudes and currents must be positive")
+    small = currents[0] / amplitudes[0]
+    if abs(rf_db(currents[1] / amplitudes[1] / small)) > lowest_db:
+        raise FitError("the two lowest levels differ in gain, so the lowest is not small-signal")
+
+    grid = np.linspace(1e-3, 6, 3000)
+    shape = tanh_describing(grid)
+    estimates = []
+    for amplitude, current in zip(amplitudes, currents):
+        loss = -rf_db(current / amplitude / small)
+        if lowest_db <= loss <= highest_db:
+            x = float(np.interp(-current / amplitude / small, -shape, grid))
+            estimates.append(small * amplitude / x)
+    if not estimates:
+        raise FitError(f"no level is compressed by {lowest_db} to {highest_db} dB")
+    return float(np.median(estimates))
+
+
+def rf_db(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+# ==========================================================================
+# drift with temperature and supply
+# ==========================================================================
+
+DRIFTING = ("gm", "r", "l", "rl", "c", "av")
+
+
+def fit_drift(cards, vnom, tnom):
+    """tc1, tc2 and vc1 of each drifting value, from cards fitted at
+    (vnom, tnom), at two more temperatures on vnom and two more supplies on
+    tnom: {(vdd, temp): card}. The temperature law goes exactly through its
+    three points, and vc1 is the slope between the two supplies."""
+    if (vnom, tnom) not in cards:
+        raise FitError(f"no card at the fit point {vnom} V, {tnom} C")
+    temps = sorted(t for v, t in cards if v == vnom and t != tnom)
+    supplies = sorted(v for v, t in cards if t == tnom and v != vnom)
+    if len(temps) != 2 or len(supplies) != 2:
+        raise FitError("drift needs two more temperatures and two more supplies")
+    nominal = cards[(vnom, tnom)]
+    coefficients = {}
+    for name in DRIFTING:
+        base = nominal[name]
+        dt = np.array(temps, dtype=float) - tnom
+        ratio = np.array([cards[(vnom, t)][name] / base - 1 for t in temps])
+        tc1, tc2 = np.linalg.solve(np.column_stack([dt, dt ** 2]), ratio)
+        low, high = (cards[(v, tnom)][name] for v in supplies)
+        coefficients[f"{name}_tc1"] = float(tc1)
+        coefficients[f"{name}_tc2"] = float(tc2)
+        coefficients[f"{name}_vc1"] = float((high - low) / (base * (supplies[1] - supplies[0])))
+    return coefficients
+
+
+# ==========================================================================
+# block simulations that the model is fitted from
+# ==========================================================================
+
+TANK_PARTS = ["benches/parts/ai_testbench.spice", "benches/parts/drive_kick.spice"]
+GM_PARTS = ["benches/parts/gm_testbench.spice", "benches/parts/drive_kick.spice"]
+GM_STEP_PARTS = ["benches/parts/gm_testbench.spice", "benches/parts/drive_steps.spice"]
+TONE_HZ = 2.44e9
+
+# The AI's loss falls with frequency, so X is fitted within 15% of its peak.
+FIT_SPAN = 0.15
+
+
+def ac_sweep(simulator, sweep, *vectors):
+    start, stop, points = sweep
+    simulator.command(f"ac lin {points:d} {start:g} {stop:g}")
+    frequency = np.real(simulator.vector("frequency"))
+    found = [simulator.vector(name) for name in vectors]
+    simulator.command("destroy all")
+    return (frequency, *found)
+
+
+def available_volts(dbm):
+    """Amplitude behind the 50 ohm port for this available power."""
+    return np.sqrt(8 * PORT_OHMS * 10 ** (np.asarray(dbm, dtype=float) / 10) * 1e-3)
+
+
+class Blocks:
+    """lna_ai with lna_dac and its load at X, and the fixture with lna_input
+    and lna_gain into a held X, at the points that a fit asks for."""
+
+    def __init__(self, simulator, sweep):
+        from lna_measure.testbench import Testbench
+        self.simulator = simulator
+        self.sweep = sweep
+        self._testbench = Testbench
+
+    def _load(self, parts, extra=()):
+        # loaded afresh each time, because a model deck may have replaced it
+        return self._testbench.from_environment(self.simulator, parts, extra=extra)
+
+    def tank(self, codes, vdd, temp):
+        """{code: (Tank, av, band)} at one supply and temperature."""
+        bench = self._load(TANK_PARTS, ["IPROBE 0 X dc 0 ac 0"])
+        found = {}
+        for index, code in enumerate(codes):
+            if index == 0:
+                bench.set_point(vdd, temp, code)
+            else:
+                bench.switch_code(code)
+            self.simulator.command("alter @v1[acmag]=0")
+            self.simulator.command("alter @iprobe[acmag]=1")
+            frequency, z, out = ac_sweep(self.simulator, self.sweep, "v(x)", "v(rfout)")
+            centre = frequency[int(np.argmax(np.abs(z)))]
+            band = (frequency >= (1 - FIT_SPAN) * centre) & (frequency <= (1 + FIT_SPAN) * centre)
+            av = float(np.abs(out / z)[int(np.argmax(np.abs(z)))])
+            found[code] = (fit_tank(frequency[band], 1 / z[band]), av, (frequency[band][0], frequency[band][-1]))
+        return found
+
+    def gm(self, vdd, temp, band):
+        """Low-pass fit of the current into X per volt behind the port, within band."""
+        bench = self._load(GM_PARTS)
+        bench.set_point(vdd, temp, 0)
+        frequency, current = ac_sweep(self.simulator, self.sweep, "i(vx)")
+        inside = (frequency >= band[0]) & (frequency <= band[1])
+        return fit_lowpass(frequency[inside], current[inside])
+
+    def saturation(self, vdd, temp, levels_dbm, stop=20e-9, window=8e-9):
+        """isat from one constant tone a run, read over the run's last window."""
+        from lna_measure import transient
+        bench = self._load(GM_STEP_PARTS)
+        amplitudes = available_volts(levels_dbm)
+        currents = []
+        for amplitude in amplitudes:
+            bench.set_point(vdd, temp, 0, **{f"step{index}": amplitude for index in range(6)})
+            self.simulator.command("save i(vx)")
+            self.simulator.command(f"tran 10p {stop:g} 0 20p")
+            time = np.real(self.simulator.vector("time"))
+            current = np.real(self.simulator.vector("i(vx)"))
+            currents.append(transient.tone_amplitude(time, current, TONE_HZ, stop - window, stop))
+            self.simulator.command("destroy all")
+        return fit_saturation(amplitudes, currents), amplitudes, np.array(currents)
+
+    def card(self, code, vdd, temp):
+        """The model card at one code, supply and temperature, with its fits."""
+        tank, av, band = self.tank([code], vdd, temp)[code]
+        lowpass = self.gm(vdd, temp, band)
+        return parameters(tank, lowpass, av, vdd, temp), tank, lowpass
+
+
+def model_peak(simulator, values, temp, sweep):
+    """S21 peak of the compiled model between 50 ohm ports."""
+    from lna_measure import rf
+    simulator.load(deck(values, temp))
+    start, stop, points = sweep
+    simulator.command(f"sp lin {points:d} {start:g} {stop:g}")
+    found = rf.peak(np.real(simulator.vector("frequency")), simulator.vector("s_2_1"))
+    simulator.command("destroy all")
+    return found

@@ -142,3 +142,67 @@ def test_osdi_files_from_signoff_init(tmp_path):
     compiled.unlink()
     with pytest.raises(SimulationError, match="missing"):
         osdi_files({"SPICE_USERINIT_DIR": str(tmp_path)})
+
+
+# compression of the gm stage
+LEVELS = np.array([1e-3, 2e-3, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1])
+
+
+def tanh_currents(isat, gm=0.077, amplitudes=LEVELS):
+    return gm * amplitudes * model.tanh_describing(gm * amplitudes / isat)
+
+
+def test_describing_function_known_values():
+    # fundamental of tanh(x sin t): x - x^3/4 for small x, 4/pi at large x
+    assert model.tanh_describing(0.1)[0] == pytest.approx(1 - 0.1 ** 2 / 4, rel=1e-3)
+    assert model.tanh_describing(50)[0] * 50 == pytest.approx(4 / math.pi, rel=1e-2)
+
+
+@pytest.mark.parametrize("isat", [1.5e-3, 3e-3])
+def test_saturation_known_answer(isat):
+    assert model.fit_saturation(LEVELS, tanh_currents(isat)) == pytest.approx(isat, rel=0.01)
+
+
+def test_saturation_of_an_expanding_stage_fails():
+    with pytest.raises(model.FitError):
+        model.fit_saturation(LEVELS, 0.077 * LEVELS * (1 + LEVELS))
+
+
+@pytest.mark.parametrize("amplitudes, currents", [
+    (LEVELS, np.where(LEVELS == 0.04, np.nan, tanh_currents(1.5e-3))),
+    (LEVELS[::-1], tanh_currents(1.5e-3)),
+    (LEVELS, tanh_currents(1.5e-3)[:-1]),
+    (LEVELS, np.zeros(LEVELS.size)),
+])
+def test_saturation_garbled_input_fails(amplitudes, currents):
+    with pytest.raises(ValueError):
+        model.fit_saturation(amplitudes, currents)
+
+
+# drift
+def drifted(name, base, vdd, temp):
+    laws = {"gm": (1e-3, -2e-6, 0.5), "r": (-2e-3, 4e-6, -0.3)}
+    tc1, tc2, vc1 = laws.get(name, (0.0, 0.0, 0.0))
+    dt, dv = temp - 27, vdd - 1.8
+    return base * (1 + tc1 * dt + tc2 * dt * dt) * (1 + vc1 * dv)
+
+
+def test_drift_known_answer():
+    base = {name: 1.0 + index for index, name in enumerate(model.DRIFTING)}
+    points = [(1.8, 27), (1.7, 27), (1.9, 27), (1.8, -20), (1.8, 85)]
+    cards = {(v, t): {name: drifted(name, value, v, t) for name, value in base.items()} for v, t in points}
+    found = model.fit_drift(cards, 1.8, 27)
+    assert found["gm_tc1"] == pytest.approx(1e-3, rel=1e-6)
+    assert found["gm_tc2"] == pytest.approx(-2e-6, rel=1e-6)
+    assert found["gm_vc1"] == pytest.approx(0.5, rel=1e-6)
+    assert found["r_tc1"] == pytest.approx(-2e-3, rel=1e-6)
+    assert found["r_vc1"] == pytest.approx(-0.3, rel=1e-6)
+    assert found["c_tc1"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_with_a_point_missing_fails():
+    card = {name: 1.0 for name in model.DRIFTING}
+    with pytest.raises(model.FitError):
+        model.fit_drift({(1.8, 27): card, (1.7, 27): card, (1.9, 27): card, (1.8, 85): card}, 1.8, 27)
+    with pytest.raises(model.FitError):
+        model.fit_drift({(1.7, 27): card}, 1.8, 27)
