@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit layout layout-plots signoff pending crossings servo currents package-sweep plots clean
+.PHONY: sparam test unit layout layout-plots signoff pending crossings servo currents package-sweep plots curves curve-plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -76,3 +76,23 @@ package-sweep: layout
 # datasheet plots from the last whole sign-off run
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_results.py build/signoff/lna/spec/sparam
+
+# S21, S11 and NF curves and the trim curve at the locked corners, outside CI.
+# The corners run two at a time whatever -j is given, because the cores are
+# shared with other work.
+CURVE_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+curves:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(addprefix curve-,$(CURVE_CORNERS)) && \
+	$(MAKE) --no-print-directory curve-plots; status=$$?; \
+	echo "wall time of make curves: $$(( $$(date +%s) - start )) s"; exit $$status
+
+curve-%: layout
+	@mkdir -p build/curves
+	@signoff sim -j 1 --out build/curves/$* benches/curves.toml curves --corner $* \
+	  > build/curves/$*.log 2>&1; status=$$?; cat build/curves/$*.log; exit $$status
+
+# datasheet curves from the last make curves
+curve-plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py build/curves

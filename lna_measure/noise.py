@@ -5,7 +5,7 @@
 import numpy as np
 
 from lna_measure.rf import value_at
-from lna_measure.validate import finite_array, finite_number, same_length
+from lna_measure.validate import finite_array, finite_number, increasing, same_length
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,3 +35,15 @@ def noise_figure_db(inoise_density, source_ohms=50.0, t0=290.0, frequency=None, 
     if frequency is not None or np.ndim(inoise_density) == 0:
         return float(figure[0])
     return figure
+
+
+def noise_figure_curve_db(frequency, inoise_density, source_ohms=50.0, t0=290.0):
+    """Frequencies and the noise figure in dB at each, from a .noise sweep."""
+    if frequency is None or inoise_density is None:
+        raise ValueError("frequency and inoise_density are both needed")
+    frequency = increasing(frequency, "frequency")
+    if frequency[0] <= 0:
+        raise ValueError(f"frequency must be positive, starts at {frequency[0]:g} Hz")
+    density = finite_array(inoise_density, "inoise_density", minimum_length=2)
+    same_length(frequency, density, "frequency", "inoise_density")
+    return frequency, noise_figure_db(density, source_ohms, t0)

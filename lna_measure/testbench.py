@@ -159,16 +159,24 @@ class Testbench:
         names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
         return frequency, {name: self.simulator.vector(name) for name in names}
 
-    def noise_figure(self, output, source, f0, span=80e6, points=5):
-        """Noise figure at f0 against the 290 K source, from .noise."""
-        self.simulator.command(f"noise v({output}) {source} lin {points:d} "
-                               f"{f0 - span / 2:g} {f0 + span / 2:g}")
+    def noise_spectrum(self, output, source, start, stop, points):
+        """Frequency and input-referred density (V/sqrt(Hz)) from a linear .noise sweep."""
+        self.simulator.command(f"noise v({output}) {source} lin {points:d} {start:g} {stop:g}")
 
         # The spectra are the plot before the integrated one that noise leaves current.
         integrated = self.simulator.plot_name()
         self.simulator.command(f"setplot noise{int(integrated[len('noise'):]) - 1}")
-        return noise.noise_figure_db(self.simulator.vector("inoise_spectrum"),
-                                     frequency=np.real(self.simulator.vector("frequency")), f0=f0)
+        return np.real(self.simulator.vector("frequency")), self.simulator.vector("inoise_spectrum")
+
+    def noise_figure(self, output, source, f0, span=80e6, points=5):
+        """Noise figure at f0 against the 290 K source, from .noise."""
+        frequency, density = self.noise_spectrum(output, source, f0 - span / 2, f0 + span / 2, points)
+        return noise.noise_figure_db(density, frequency=frequency, f0=f0)
+
+    def noise_figure_curve(self, output, source, start, stop, points):
+        """Frequencies and noise figure in dB against the 290 K source."""
+        frequency, density = self.noise_spectrum(output, source, start, stop, points)
+        return noise.noise_figure_curve_db(frequency, density)
 
     def ring_ratio(self, nodes, stop=25e-9, kick_at=KICK_AT, late_start=LATE_START):
         """Worst ring ratio over nodes after the kick that the deck's port carries."""

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from lna_measure.noise import BOLTZMANN, noise_figure_db
+from lna_measure.noise import BOLTZMANN, noise_figure_curve_db, noise_figure_db
 
 SOURCE_DENSITY = math.sqrt(4 * BOLTZMANN * 290.0 * 50.0)
 
@@ -56,6 +56,36 @@ def test_array_and_interpolation():
 def test_refuses_bad_input(kwargs, message):
     with pytest.raises(ValueError, match=message):
         noise_figure_db(**kwargs)
+
+
+# noise figure against frequency
+def test_curve_known_figures():
+    frequency = np.array([0.5e9, 1.0e9, 1.5e9])
+    density = SOURCE_DENSITY * np.sqrt([0.0, 1.0, 3.0])
+    swept, figures = noise_figure_curve_db(frequency, density)
+    assert swept == pytest.approx(frequency)
+    assert figures == pytest.approx([0.0, 10 * math.log10(2), 10 * math.log10(4)], abs=1e-9)
+
+
+def test_curve_source_resistance_enters():
+    _, figures = noise_figure_curve_db([1e9, 2e9], [SOURCE_DENSITY] * 2, source_ohms=100.0)
+    assert figures == pytest.approx([10 * math.log10(1.5)] * 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    (None, [1e-9, 1e-9], "both needed"),
+    ([1e9, 2e9], None, "both needed"),
+    ([1e9, 2e9], [1e-9, float("nan")], "non-finite"),
+    ([1e9, 2e9], [1e-9, -1e-9], "negative"),
+    ([1e9, 2e9, 3e9], [1e-9, 1e-9], "points"),
+    ([2e9, 1e9], [1e-9, 1e-9], "increasing"),
+    ([0.0, 1e9], [1e-9, 1e-9], "positive"),
+    ([1e9], [1e-9], "points"),
+    ([1e9, 2e9], ["a", "b"], "numeric"),
+])
+def test_curve_refuses_bad_input(frequency, density, message):
+    with pytest.raises(ValueError, match=message):
+        noise_figure_curve_db(frequency, density)
 
 
 # ngspice noise analysis

@@ -313,6 +313,18 @@ def test_noise_figure_of_matched_shunt(simulator):
         10 * math.log10(2), abs=2e-3)
 
 
+def test_noise_figure_curve_of_matched_shunt(simulator):
+    frequency, figures = loaded(simulator, SHUNT).noise_figure_curve("p1", "v1", 0.5e9, 5e9, 46)
+    assert len(frequency) == 46
+    assert frequency[0] == pytest.approx(0.5e9) and frequency[-1] == pytest.approx(5e9)
+    assert figures == pytest.approx(np.full(46, 10 * math.log10(2)), abs=2e-3)
+
+
+def test_noise_figure_curve_of_a_missing_source(simulator):
+    with pytest.raises(SimulationError):
+        loaded(simulator, SHUNT).noise_figure_curve("p1", "vmissing", 0.5e9, 5e9, 46)
+
+
 def test_impedance_peak_of_tank(probed):
     frequency, z = probed.impedance("irail", "a", "0", 0.1e9, 10e9, 200)
     assert z.max() == pytest.approx(TANK_OHMS, rel=2e-4)
