@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep plots curves curve-plots records record-plots clean
+.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep curves curve-plots records record-plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -79,10 +79,6 @@ currents:
 # largest ground wire that keeps K above 1 at tt and ff_hot, outside CI
 package-sweep: layout
 	signoff sim benches/package_sweep.toml package_sweep --corner tt,ff_hot -j 2
-
-# datasheet plots from the last whole sign-off run
-plots:
-	PYTHONPATH=. $(PYTHON) scripts/plot_results.py build/signoff/lna/spec/sparam
 
 # S21, S11 and NF curves and the trim curve at the locked corners, outside CI.
 # The corners run two at a time whatever -j is given, because the cores are
