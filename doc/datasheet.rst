@@ -23,7 +23,36 @@ each rail pair carries a damped decoupling block, lna_decap.
 
 The trim code is the one whose S21 peak lies nearest 2.44 GHz at 1.8 V and
 27 C, and of two equal codes the lower. It is chosen once for each die and
-then held over supply and temperature.
+then held over supply and temperature (section 4).
+
+The pins of lna_top are listed in this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply, ground
+     - 1.8 V (1.7 to 1.9 V) for the bias, input stage, gain stage, active
+       inductor and DAC
+   * - VDDO, VSSO
+     - supply, ground
+     - the follower's own rails, bonded apart from VDD and VSS and joined
+       to them only on the board (section 6)
+   * - RFIN
+     - input
+     - from the pad, DC level set by the input stage, DC-blocked on the board
+   * - RFOUT
+     - output
+     - 50 ohm drive, AC-coupled inside through 10 pF
+   * - IBIAS
+     - input
+     - about 20 uA into the pin at tt, from a constant-gm reference
+   * - TRIM4 to TRIM0
+     - input
+     - static 1.8 V CMOS trim code, TRIM4 the most significant bit
 
 2. Conditions
 =============
@@ -52,6 +81,10 @@ The figures are for the conditions in this table.
    * - Supply and ground
      - ideal, with VDDO tied to VDD and VSSO to VSS, for the rows of
        section 3; through the bondwires of section 6 for its rows
+   * - Package (section 6)
+     - each of VDD, VSS, VDDO and VSSO through its own bondwire, the
+       supplies at 1 nH and the grounds at 0.2 nH, Q of 30; K stays above
+       1 up to 0.3 nH a ground wire at tt and 0.2 nH at ff_hot
    * - Process corners
      - tt; ss with R and C high, -20 C; ff with R and C low, 85 C; sf, 85 C;
        fs, -20 C (locked in signoff/corners.toml). Crossings of the
@@ -201,25 +234,69 @@ testbench. The compression point is read with the bias settled: a quick
 20 ns sweep gives -26.41 dBm, and three steps of 180 ns about it give
 -25.46 dBm.
 
-4. Trim range and response
-==========================
+4. Trim and curves
+==================
 
-The trim codes chosen at the five corners on an ideal supply are 17 (tt),
-27 (ss_cold), 9 (ff_hot), 16 (sf_hot) and 18 (fs_cold), so every corner
-keeps four codes or more to spare at each end. In the package of section
-6 they are 14, 23, 8, 14 and 15.
+4.1 Trim procedure
+------------------
 
-The plot below shows the S21 peak against the code at the trim point, for
-the codes that the bisected trim search measured. It was drawn by
-scripts/plot_results.py (``make plots``) from the same run of
-signoff/lna.toml, with lna_ai and lna_dac extracted.
+The code is set once for each die, at 1.8 V and 27 C, with RFIN driven
+from 50 ohm and RFOUT into 50 ohm.
 
-.. image:: trim_range.png
+1. Measure the S21 peak frequency at code 0 and at code 31. 2.44 GHz must
+   lie between them.
+2. Bisect on the code for the two neighbours whose peaks bracket 2.44 GHz,
+   since the peak rises with the code.
+3. Measure one more code on each side of the pair and keep the code whose
+   peak is nearest 2.44 GHz, the lower of two equal ones.
+4. Blow the code into the fuses that drive TRIM4 to TRIM0. It is then
+   held over supply and temperature.
 
-The S-parameters at tt with the held code are shown below, from the same
-run.
+lna_measure/testbench.py (Testbench.trim) runs this search on the
+transistors in every bench. The codes chosen at the five corners on an
+ideal supply are 17 (tt), 27 (ss_cold), 9 (ff_hot), 16 (sf_hot) and
+18 (fs_cold), so every corner keeps four codes or more to spare at each
+end. In the package of section 6 they are 14, 23, 8, 14 and 15.
 
-.. image:: s_parameters_tt.png
+4.2 Curves
+----------
+
+The curves in this section come from ``make curves`` on 2026-12-24
+(benches/curves.toml, lna_ai and lna_dac extracted, the other blocks
+schematic) unless they name the model. The plot below gives the S21 peak
+frequency at every code at the trim point, with the process and RC of
+each corner. The peak rises with the code at every corner, and 2.44 GHz
+is crossed between codes 8 and 9 at ff_hot and between codes 26 and 27 at
+ss_cold.
+
+.. image:: trim_curves.png
+
+The three plots below give S21, S11 and the noise figure against
+frequency at the five locked corners, each at its own supply and
+temperature with the code held from the trim. At 2.44 GHz S21 lies
+between 17.3 dB (ff_hot) and 20.4 dB (fs_cold), S11 between -13.1 dB
+(ss_cold) and -19.5 dB (fs_cold), and the noise figure between 4.2 dB
+(fs_cold) and 5.6 dB (sf_hot) against a 290 K source.
+
+.. image:: s21_corners.png
+
+.. image:: s11_corners.png
+
+.. image:: nf_corners.png
+
+S21 at 2.44 GHz against temperature at the three supplies is given by
+the model (``make records`` of 2026-12-24, doc/model.rst), with the
+transistors' nine points of the same run as circles. The model reads
+within 0.27 dB of those points at tt.
+
+.. image:: s21_temperature.png
+
+The compression curve below is the model's at tt. It compresses 2.0 dB
+later than the transistors, whose settled IP1dB of -25.46 dBm (section 3)
+is the figure to use, because the model limits only the gm stage
+(doc/model.rst, section 3).
+
+.. image:: compression.png
 
 5. Operating point and current budget
 =====================================
