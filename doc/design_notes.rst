@@ -422,3 +422,37 @@ assumes: at 0.3 nH K falls to 0.83 at code 31 and 10 GHz. The VSS wire,
 shared by the input stage, the gain stage and the active inductor,
 matters more than VSSO. No circuit change was tried for it. The
 datasheet asks for 0.2 nH or less on each ground.
+
+5. Behavioural model
+====================
+
+5.1 Tank fitted over the whole trim band
+----------------------------------------
+The first fit of R, L, rl and C took the admittance at X over the whole
+trim band, 1.2 to 3.8 GHz. The real part of that admittance falls from
+14.4 mS to 7.3 mS over the band, which R and rl follow only roughly, so
+the fit missed the measured impedance peak by 5% and the model's S21 peak
+by 0.43 dB at tt. The band is now 15% on each side of the impedance peak,
+where the rms error is under 1%, and the model reads 0.013 dB from the
+chain (``signoff sim signoff/lna.toml model --corner tt``).
+
+5.2 Compiled model lost after a failed deck
+-------------------------------------------
+libngspice drops the devices of an osdi file when its circuit is removed,
+and after a fatal error has made it start again, ``osdi`` on the same
+file registers nothing, so the next deck stopped at "Unknown model type
+lna_model". The session now sends ``osdi`` before every netlist, and after
+a restart it loads a copy of the file under a new name
+(lna_measure/ngspice.py). ngspice's own ``meas`` on an sp analysis
+crashed ngspice 45 with the model loaded, so the benches read the peak
+in Python.
+
+5.3 Model compresses 2 dB late
+------------------------------
+The model limits the gm stage's current only, with isat fitted from the
+input and gain stages into a held X. Its IP1dB at tt is -23.5 dBm against
+the transistors' -25.46 dBm (``make records`` and ``make signoff`` of
+2026-12-24). X swings about 0.26 V peak at that input in the chain, and
+the model has no limit on that swing. No fix was tried. The datasheet
+quotes the transistors' figure, and doc/model.rst says that the model's
+compression curve must not stand in for the p1db bench.
