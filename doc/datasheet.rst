@@ -95,15 +95,12 @@ The figures are for the conditions in this table.
 
 The rows below are the specification's, with the worst value over each
 row's points. They come from ``signoff run signoff/lna.toml`` on these
-circuits and layouts on 2026-12-24 (``make signoff``, 2154 s of wall time
-beside the run of signoff/lna_core.toml and other runs). Since that run
-the trim search and the stability deck change the code by altering the
-trim sources instead of resetting the deck; where compared (stability at
-ff_hot, 1.9 V, -20 C; sparam and package at ff_hot) the figures are the
-same to the last digit (design note 2.11). lna_ai and lna_dac are
-simulated from their extracted layout (Magic, capacitance only, section
-7), the other blocks from their schematics. The Verilog-A model is not
-built.
+circuits and layouts on 2026-12-24 (``make signoff``, 2256 s of wall time
+beside the run of signoff/lna_core.toml), which ended in SIGNOFF PASS
+with its planted fault caught. lna_ai and lna_dac are simulated from
+their extracted layout (Magic, capacitance only, section 7), the other
+blocks from their schematics. The model row compares the Verilog-A model
+fitted from block simulations with the whole chain (doc/model.rst).
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +169,10 @@ built.
      - 40 MHz max
      - 9.3 MHz
      - tt, sample 9
-   * - Model against transistors
+   * - Model against transistors, peak S21
      - 1 dB max
-     - not built
-     -
+     - 0.013 dB
+     - tt
 
 The project's own rows, from the same run and with the same netlists, are
 below. The package rows are in section 6.
@@ -205,9 +202,9 @@ below. The package rows are in section 6.
      - tt
 
 The rows of the drawn core come from ``signoff run
-signoff/lna_core.toml`` on the same sources and day (1327 s of wall
-time), on the extracted lna_ai and lna_dac. DRC, LVS and extraction pass
-on both cells, and both planted faults are caught.
+signoff/lna_core.toml`` in the same ``make signoff`` (1430 s of wall
+time, SIGNOFF PASS), on the extracted lna_ai and lna_dac. DRC, LVS and
+extraction pass on both cells, and both planted faults are caught.
 
 .. list-table::
    :header-rows: 1
@@ -687,3 +684,6 @@ every row of section 3 is simulated with it.
 - RFOUT reaches its port with no bondwire in the package testbench.
 - Each ground wire must stay at 0.2 nH or less for K above 1 at ff_hot
   (section 6).
+- The behavioural model compresses 2.0 dB later than the transistors at
+  tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
+  model picks one code lower at four corners (doc/model.rst, section 3).

@@ -303,6 +303,16 @@ sweep cost 2.5 times as much per step or point with the extracted lna_dac
 as with its schematic. This is open: CI runs on the same day took 1934,
 1831, 1867 and 1941 s.
 
+Two more attempts followed. The benches of signoff/lna.toml are now
+listed longest first (p1db, kick, package, powerup, model, stability,
+sparam), so that the many short sparam runs fill the cores at the end.
+The ``make signoff`` that followed took 2256 s, but other simulations
+shared the cores during it, so it does not measure the change. In a
+scratch study the hold of each level of ai_linearity was cut from 195 to
+180 periods with every level's gain within 0.01 dB at the five corners,
+which saves about 8% of that one bench. It was not taken, because it
+would change the figures of signoff/lna_core.toml for a small gain.
+
 3. Layout
 =========
 

@@ -56,7 +56,7 @@ and the row or run that covers it.
        near -33 dBm.
      - blocks ip1db
      - AI sized for 1 dB compression at 150 mV peak or more at X
-     - row ip1db, and the AI compression row of the drawn core (not built)
+     - row ip1db, and the row ai_linearity of the drawn core
    * - R7
      - K stays far above 1 for this unilateral amplifier until it nearly
        oscillates, so a held code could oscillate unseen.

@@ -29,9 +29,9 @@ The table gives every row of the specification with its worst value over the fiv
 | Input P1dB | tt, bias settled | -30 dBm min | -25.46 dBm | tt |
 | S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 17.15 dB | tt, 85 C |
 | Peak offset under mismatch | 12 samples | 40 MHz max | 9.3 MHz | tt |
-| Model against transistors | tt | 1 dB max | not built | |
+| Model against transistors, peak S21 | tt | 1 dB max | 0.013 dB | tt |
 
-Every row but the last is met. The same run meets the project's own rows: K, S21, S11, NF, peak offset, three codes to spare and the ring ratio with the supply and ground through bondwires (worst K 2.35 at ff_hot), mu and abs(Delta) at every code, the ring ratio under mismatch, and a settled compression reading. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.97 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The crossings of passives against transistors are in `doc/crossings.rst`. The open items, the Verilog-A model and its planted fault, are listed in `signoff/pending`.
+Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows: K, S21, S11, NF, peak offset, three codes to spare and the ring ratio with the supply and ground through bondwires (worst K 2.35 at ff_hot), mu and abs(Delta) at every code, the ring ratio under mismatch, and a settled compression reading. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.97 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item.
 
 ## 2. Pins
 
