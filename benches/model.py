@@ -10,23 +10,16 @@ from pathlib import Path
 
 from lna_measure import model
 from lna_measure.ngspice import Simulator
-from lna_measure.testbench import TRIM_SWEEP, Testbench
-
-CHAIN = ["benches/parts/lna_testbench.spice", "benches/parts/drive_kick.spice"]
-
+from lna_measure.testbench import TRIM_SWEEP
 
 def main():
     simulator = Simulator()
-    if not simulator.osdi:
-        raise SystemExit("no compiled model: [spice] osdi names none")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # production trim and the chain's peak at the corner
-    chain = Testbench.from_environment(simulator, CHAIN)
-    code, _ = chain.trim()
+    chain, code = model.trimmed_chain(simulator)
     chain.at_corner(code)
     transistors = chain.s21_peak(*TRIM_SWEEP)
-    print(f"trim_code = {code}")
     print(f"chain_peak_db = {transistors.value_db:.3f}")
     print(f"chain_peak_ghz = {transistors.frequency / 1e9:.4f}")
 

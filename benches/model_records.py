@@ -14,8 +14,6 @@ from lna_measure import compression, model, rf, transient
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import CODES, TARGET_HZ, TRIM_SWEEP, Testbench
 
-CHAIN = ["benches/parts/lna_testbench.spice", "benches/parts/drive_kick.spice"]
-
 # fine grid on the model, and the grid of the specification on both
 GRID_VDD = np.round(np.arange(1.70, 1.9001, 0.01), 3)
 GRID_TEMP = np.arange(-20, 86, 5)
@@ -61,15 +59,11 @@ def model_compression(simulator, values, temp):
 
 def main():
     simulator = Simulator()
-    if not simulator.osdi:
-        raise SystemExit("no compiled model: [spice] osdi names none")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # production trim on the transistors
-    chain = Testbench.from_environment(simulator, CHAIN)
-    code, _ = chain.trim()
+    chain, code = model.trimmed_chain(simulator)
     vnom, tnom = chain.trim_vdd, chain.trim_temp
-    print(f"trim_code = {code}")
 
     # chain peak at every code at the trim point
     chain_peaks = {}
@@ -115,7 +109,7 @@ def main():
     print(f"grid_s21_min_db = {min(float(row[2]) for row in rows):.3f}")
 
     # the same figure on the transistors at the specification's grid
-    chain = Testbench.from_environment(simulator, CHAIN)
+    chain = Testbench.from_environment(simulator, model.CHAIN_PARTS)
     transistors = {}
     for vdd in CHECK_VDD:
         for temp in CHECK_TEMP:

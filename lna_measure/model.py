@@ -253,6 +253,7 @@ def fit_drift(cards, vnom, tnom):
 # block simulations that the model is fitted from
 # ==========================================================================
 
+CHAIN_PARTS = ["benches/parts/lna_testbench.spice", "benches/parts/drive_kick.spice"]
 TANK_PARTS = ["benches/parts/ai_testbench.spice", "benches/parts/drive_kick.spice"]
 GM_PARTS = ["benches/parts/gm_testbench.spice", "benches/parts/drive_kick.spice"]
 GM_STEP_PARTS = ["benches/parts/gm_testbench.spice", "benches/parts/drive_steps.spice"]
@@ -274,6 +275,18 @@ def ac_sweep(simulator, sweep, *vectors):
 def available_volts(dbm):
     """Amplitude behind the 50 ohm port for this available power."""
     return np.sqrt(8 * PORT_OHMS * 10 ** (np.asarray(dbm, dtype=float) / 10) * 1e-3)
+
+
+def trimmed_chain(simulator):
+    """The whole chain after the production trim, in a session that has the
+    compiled model; prints the code."""
+    from lna_measure.testbench import Testbench
+    if not simulator.osdi:
+        raise FitError("no compiled model: [spice] osdi names none")
+    chain = Testbench.from_environment(simulator, CHAIN_PARTS)
+    code, _ = chain.trim()
+    print(f"trim_code = {code}")
+    return chain, code
 
 
 class Blocks:

@@ -48,11 +48,11 @@ def held_code(log):
     raise ValueError(f"{log} names no trim_code")
 
 
-def finish(figure, axes, title, path):
+def finish(figure, axes, title, path, source=SOURCE):
     axes.set_title(title, fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.99, 0.01, SOURCE, ha="right", va="bottom", fontsize=7, color="grey")
+    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)

@@ -13,19 +13,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from lna_measure import compression
-from plot_curves import CORNERS, DPI, SIZE, conditions, held_code, read_table
+from plot_curves import CORNERS, SIZE, conditions, finish, held_code, read_table
 
 SOURCE = "make records, model fitted from lna_ai and lna_dac extracted, other blocks schematic"
-
-
-def finish(figure, axes, title, path):
-    axes.set_title(title, fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.99, 0.01, SOURCE, ha="right", va="bottom", fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
 
 
 def value(log, name):
@@ -60,7 +50,7 @@ def main():
     axes.axhline(11, color="grey", linewidth=0.8)
     axes.set(xlabel="temperature (C)", ylabel="S21 at 2.44 GHz (dB)")
     finish(figure, axes, f"tt, code {held_code(folders['tt'] / 'command.log')} held from the trim at 1.8 V, 27 C",
-           args.out / "s21_temperature.png")
+           args.out / "s21_temperature.png", SOURCE)
 
     # compression curve, tt
     pin, pout = read_table(folders["tt"] / "compression.csv", ("input_dbm", "output_dbm"))
@@ -76,7 +66,7 @@ def main():
     else:
         print(f"note: {p1db_log} is missing, so the transistors' IP1dB is not drawn")
     axes.set(xlabel="available input power (dBm)", ylabel="gain (dB)")
-    finish(figure, axes, f"{labels['tt']}, held code, settled tone at 2.44 GHz", args.out / "compression.png")
+    finish(figure, axes, f"{labels['tt']}, held code, settled tone at 2.44 GHz", args.out / "compression.png", SOURCE)
 
     # summary, one row a corner
     names = ("trim_code", "model_trim_code", "trim_peak_error_mhz", "trim_peak_error_db",
