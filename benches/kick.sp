@@ -2,6 +2,9 @@
 .include benches/parts/lna_testbench.spice
 .include benches/parts/drive_kick.spice
 
+* KLU, as lna_measure's decks: the same figures, solved faster (design note 2.13)
+.options klu
+
 .control
 save v(xdut.x) v(rfout)
 let code = 0

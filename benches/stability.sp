@@ -2,6 +2,9 @@
 .include benches/parts/lna_testbench.spice
 .include benches/parts/drive_kick.spice
 
+* KLU, as lna_measure's decks: the same figures, solved faster (design note 2.13)
+.options klu
+
 * The code is changed by altering the trim sources, each the supply times
 * its bit, as drive_kick.spice sets them. alterparam would need a reset,
 * which parses the whole deck again at every code.

@@ -303,15 +303,52 @@ sweep cost 2.5 times as much per step or point with the extracted lna_dac
 as with its schematic. This is open: CI runs on the same day took 1934,
 1831, 1867 and 1941 s.
 
-Two more attempts followed. The benches of signoff/lna.toml are now
+Two more attempts followed. The benches of signoff/lna.toml were
 listed longest first (p1db, kick, package, powerup, model, stability,
-sparam), so that the many short sparam runs fill the cores at the end.
-The ``make signoff`` that followed took 2256 s, but other simulations
-shared the cores during it, so it does not measure the change. In a
-scratch study the hold of each level of ai_linearity was cut from 195 to
-180 periods with every level's gain within 0.01 dB at the five corners,
+sparam), so that the many short sparam runs would fill the cores at the
+end. That changed nothing: the times of the run folders of a later
+``signoff run --release`` show that signoff starts the runs in the order
+of the rows that read them (sparam, stability, kick, powerup, then p1db
+at 1396 s of 2068 s), whatever the order of the benches. In a scratch
+study the hold of each level of ai_linearity was cut from 195 to 180
+periods with every level's gain within 0.01 dB at the five corners,
 which saves about 8% of that one bench. It was not taken, because it
-would change the figures of signoff/lna_core.toml for a small gain.
+would change the figures of signoff/lna_core.toml for a small gain. The
+same study found that ai_linearity's 20 ps largest step carries about
+0.01 dB of its figure: 0.978 dB with 10 ps against 0.969 dB at fs_cold,
+with 0.03 dB of margin to the row's 1 dB. The step was kept and the
+limitation is stated in the datasheet.
+
+2.13 KLU for every analysis but noise
+-------------------------------------
+The whole LNA with the extracted lna_dac has 6486 circuit equations. A
+25 ns kick transient at tt spent 9.2 s of its 13.8 s in the device loads
+and 3.3 s in factoring and solving on the Sparse solver, and 9.7 s of
+13.3 s and 1.8 s on KLU (ngspice's rusage, one run each). ngspice's KLU
+solver, chosen by ``.options klu`` in the deck, was timed on one run of
+each bench at tt (``signoff sim ... -j 1``, up to 18 such runs sharing
+the 8 cores, CPU seconds on Sparse, then on KLU): sparam at one point
+48.5 and 28.4, stability at one point 57.8 and 33.6, package 149 and 61,
+powerup 95 and 67, model 31 and 25, kick 536 and 502, p1db 657 and 526,
+and of signoff/lna_core.toml ai 329 and 264, ai_kick 100 and 83, dac
+(two samples) 75.5 and 67.3. Every figure that these runs printed was
+the same to the last digit both ways, and the kick traces of all 32
+codes had the same time points and differed by at most 1e-10 V, the last
+digit that wrdata writes.
+
+Known traps of the tools on this machine (section ngspice) says that KLU
+breaks .noise and advises keeping the default Sparse solver. ngspice 45
+does refuse a noise analysis on KLU, and the option command cannot turn
+a deck read on Sparse into KLU, only a KLU deck back to Sparse and again
+to KLU. So Sparse is kept for noise alone: lna_measure's decks carry
+``.options klu``, and noise_spectrum turns to Sparse for its sweep and
+back to KLU after it, also when the sweep fails. On the extracted tt
+deck the noise figure read 4.848457935873988 dB both on a Sparse deck
+and on a KLU deck turned to Sparse. Tests run a matched shunt's noise
+figure through the turn, show that noise on a KLU deck without the turn
+fails, and trim a tuned two-port on KLU after a noise sweep with the
+same code and peaks as on Sparse. The kick and stability decks, which
+run no noise analysis, carry the option too.
 
 3. Layout
 =========

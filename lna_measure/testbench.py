@@ -36,9 +36,26 @@ def number(name):
         raise BenchError(f"{name} = {text!r} is not a number") from None
 
 
-def netlist(header, cells, parts, root=".", extra=()):
-    """The whole deck: models and corner, the cells, then the bench parts."""
+# ngspice's KLU solver factors the extracted core's matrix faster than
+# Sparse: the benches took 1.07 to 2.4 times less CPU on it, with the same
+# figures to the printed digit (design note 2.13). ngspice 45 has no noise
+# analysis on KLU, so noise_spectrum turns to Sparse for its sweep. The
+# solver is chosen when the deck is read; the option command can only
+# turn a KLU deck to Sparse and back.
+SOLVER = ".options klu"
+_OPTIONS = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def uses_klu(text):
+    """Whether a .option line of the deck turns KLU on."""
+    return any("klu" in words.lower().split() for words in _OPTIONS.findall(text))
+
+
+def netlist(header, cells, parts, root=".", extra=(), klu=True):
+    """The whole deck: models and corner, the cells, the solver, then the bench parts."""
     lines = ["* LNA testbench", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}"]
+    if klu:
+        lines.append(SOLVER)
     for part in parts:
         path = Path(root, part)
         if not path.is_file():
@@ -90,8 +107,9 @@ class Testbench:
 
     """One ngspice start holding the whole LNA and its testbench parts."""
 
-    def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp, code_sources=None):
+    def __init__(self, simulator, vdd, temp, trim_vdd, trim_temp, code_sources=None, klu=False):
         self.simulator = simulator
+        self.klu = klu
         self.vdd, self.temp = vdd, temp
         self.trim_vdd, self.trim_temp = trim_vdd, trim_temp
         self.code = None
@@ -103,7 +121,8 @@ class Testbench:
         text = netlist(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), parts, extra=extra)
         simulator.load(text)
         return cls(simulator, number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
-                   number("SIGNOFF_TRIM_VDD"), number("SIGNOFF_TRIM_TEMP"), trim_sources(text))
+                   number("SIGNOFF_TRIM_VDD"), number("SIGNOFF_TRIM_TEMP"), trim_sources(text),
+                   uses_klu(text))
 
     # ----------------------------------------------------------------------
     # operating point
@@ -161,7 +180,14 @@ class Testbench:
 
     def noise_spectrum(self, output, source, start, stop, points):
         """Frequency and input-referred density (V/sqrt(Hz)) from a linear .noise sweep."""
-        self.simulator.command(f"noise v({output}) {source} lin {points:d} {start:g} {stop:g}")
+        run = self.simulator.command
+        if self.klu:
+            run("option sparse")
+        try:
+            run(f"noise v({output}) {source} lin {points:d} {start:g} {stop:g}")
+        finally:
+            if self.klu:
+                run("option klu")
 
         # The spectra are the plot before the integrated one that noise leaves current.
         integrated = self.simulator.plot_name()

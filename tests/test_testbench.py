@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lna_measure.ngspice import SimulationError
-from lna_measure.testbench import BenchError, Testbench, netlist, trim_sources
+from lna_measure.testbench import SOLVER, BenchError, Testbench, netlist, trim_sources, uses_klu
 
 # ngspice netlist whose resonance is known for every code
 RESONATOR = """* tuned two-port
@@ -262,6 +262,21 @@ def test_missing_include_fails(tmp_path):
         netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
 
 
+def test_netlist_chooses_klu(tmp_path):
+    (tmp_path / "part.spice").write_text("R1 a 0 1k\n")
+    text = netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
+    assert SOLVER in text.splitlines() and uses_klu(text)
+    plain = netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path, klu=False)
+    assert SOLVER not in plain.splitlines() and not uses_klu(plain)
+
+
+@pytest.mark.parametrize("text, expected", [
+    (".options klu\n", True), (".OPTION seed=1 KLU\n", True), (".options sparse\n", False),
+    ("* .options klu\n", False), (".options kluge=1\n", False), (".param klu=1\n", False), ("", False)])
+def test_uses_klu_reads_option_lines(text, expected):
+    assert uses_klu(text) is expected
+
+
 def test_environment_is_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
@@ -311,6 +326,74 @@ def probed(simulator):
 def test_noise_figure_of_matched_shunt(simulator):
     assert loaded(simulator, SHUNT).noise_figure("p1", "v1", 2.44e9) == pytest.approx(
         10 * math.log10(2), abs=2e-3)
+
+
+def klu_deck(deck):
+    return deck.replace(".end", SOLVER + "\n.end")
+
+
+def test_noise_figure_on_klu_deck_turns_to_sparse(simulator):
+    simulator.load(klu_deck(SHUNT))
+    bench = Testbench(simulator, vdd=1.8, temp=16.85, trim_vdd=1.8, trim_temp=27, klu=True)
+    bench.at_corner(0)
+    assert bench.noise_figure("p1", "v1", 2.44e9) == pytest.approx(10 * math.log10(2), abs=2e-3)
+
+
+def test_noise_on_klu_deck_fails_without_the_turn(simulator):
+    simulator.load(klu_deck(SHUNT))
+    bench = Testbench(simulator, vdd=1.8, temp=16.85, trim_vdd=1.8, trim_temp=27)
+    bench.at_corner(0)
+    with pytest.raises(SimulationError, match="KLU"):
+        bench.noise_figure("p1", "v1", 2.44e9)
+
+
+def test_klu_trims_alike_and_survives_noise(simulator):
+    step = 0.05
+    simulator.load(RESONATOR.format(step=step))
+    sparse_code, sparse_peaks = bench(simulator).trim(sweep=(1.5e9, 4.5e9, 301))
+    simulator.load(klu_deck(RESONATOR.format(step=step)))
+    on_klu = Testbench(simulator, vdd=1.7, temp=85, trim_vdd=1.8, trim_temp=27, klu=True)
+    on_klu.at_corner(0)
+    on_klu.noise_spectrum("p2", "v1", 2e9, 3e9, 3)
+    code, peaks = on_klu.trim(sweep=(1.5e9, 4.5e9, 301))
+    assert code == sparse_code
+    assert peaks == pytest.approx(sparse_peaks, rel=1e-9)
+
+
+class NoiseRecorder:
+    """Records commands, and fails the noise sweep when told to."""
+
+    def __init__(self, fail=False):
+        self.commands, self.fail = [], fail
+
+    def command(self, text):
+        self.commands.append(text)
+        if self.fail and text.startswith("noise"):
+            raise SimulationError("noise failed")
+
+    def plot_name(self):
+        return "noise2"
+
+    def vector(self, name):
+        return np.ones(3, dtype=complex)
+
+
+@pytest.mark.parametrize("fail", [False, True])
+def test_klu_comes_back_after_noise(fail):
+    recorder = NoiseRecorder(fail)
+    bench = Testbench(recorder, vdd=1.8, temp=27, trim_vdd=1.8, trim_temp=27, klu=True)
+    if fail:
+        with pytest.raises(SimulationError):
+            bench.noise_spectrum("out", "v1", 1e9, 2e9, 3)
+    else:
+        bench.noise_spectrum("out", "v1", 1e9, 2e9, 3)
+    assert recorder.commands[:3] == ["option sparse", "noise v(out) v1 lin 3 1e+09 2e+09", "option klu"]
+
+
+def test_sparse_deck_keeps_its_solver():
+    recorder = NoiseRecorder()
+    Testbench(recorder, vdd=1.8, temp=27, trim_vdd=1.8, trim_temp=27).noise_spectrum("out", "v1", 1e9, 2e9, 3)
+    assert not any(text.startswith("option") for text in recorder.commands)
 
 
 def test_noise_figure_curve_of_matched_shunt(simulator):
