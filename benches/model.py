@@ -12,6 +12,7 @@ from lna_measure import model
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import TRIM_SWEEP
 
+
 def main():
     simulator = Simulator()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
