@@ -300,8 +300,8 @@ runs of signoff/lna.toml alone fill the 8 cores for about 1780 s (the sum
 of their times over 8), so the time must come from the benches
 themselves: the ring transients of kick and sparam and the stability
 sweep cost 2.5 times as much per step or point with the extracted lna_dac
-as with its schematic. This is open: CI runs on the same day took 1934,
-1831, 1867 and 1941 s.
+as with its schematic. CI runs on the same day took 1934, 1831, 1867 and
+1941 s; note 2.13 brought CI under its 30 minutes.
 
 Two more attempts followed. The benches of signoff/lna.toml were
 listed longest first (p1db, kick, package, powerup, model, stability,
@@ -349,6 +349,15 @@ figure through the turn, show that noise on a KLU deck without the turn
 fails, and trim a tuned two-port on KLU after a noise sweep with the
 same code and peaks as on Sparse. The kick and stability decks, which
 run no noise analysis, carry the option too.
+
+CI on a clean clone of commit 618ec7d, the first with KLU, took 1479 s
+(signoff/lna.toml 1474 s, signoff/lna_core.toml 910 s, side by side),
+against 2099 s for the last CI on Sparse, and both ended in SIGNOFF
+PASS. Both spec/table.md files were the same as those of the last run
+on Sparse (``signoff run --release`` on commit f188ea9), which equal
+those of the make signoff that the datasheet quotes. Of the 458 values
+in the two values.csv files of that run one differed, in its last
+digit: peak_mismatch at tt, sample 8, 0.176 MHz against 0.175 MHz.
 
 3. Layout
 =========
