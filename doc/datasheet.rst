@@ -668,8 +668,9 @@ every row of section 3 is simulated with it.
 - The gain at X expands by up to 0.97 dB to 150 mV peak at fs_cold,
   inside the 1 dB row of the drawn core but with little margin (section 3).
   In a scratch run of that bench at fs_cold with a 10 ps largest step
-  instead of its 20 ps, the figure read 0.978 dB against 0.969 dB, so
-  about 0.01 dB of the 0.03 dB margin is the bench's time step
+  instead of its 20 ps, the figure read 0.978 dB against the 0.969 dB
+  that signoff/lna_core.toml gives on the extracted lna_ai and lna_dac,
+  so about 0.01 dB of the 0.03 dB margin is the bench's time step
   (design note 2.12).
 - The active inductor's loaded Q at X is 0.5 to 1.2 over the corners and
   codes (the lna_ai block bench, doc/crossings.rst), not the 3 planned,

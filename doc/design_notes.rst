@@ -315,9 +315,10 @@ periods with every level's gain within 0.01 dB at the five corners,
 which saves about 8% of that one bench. It was not taken, because it
 would change the figures of signoff/lna_core.toml for a small gain. The
 same study found that ai_linearity's 20 ps largest step carries about
-0.01 dB of its figure: 0.978 dB with 10 ps against 0.969 dB at fs_cold,
-with 0.03 dB of margin to the row's 1 dB. The step was kept and the
-limitation is stated in the datasheet.
+0.01 dB of its figure: 0.978 dB with 10 ps at fs_cold against the
+0.969 dB that signoff/lna_core.toml gives there on the extracted core,
+which leaves 0.03 dB of margin to the row's 1 dB. The step was kept
+and the limitation is stated in the datasheet.
 
 2.13 KLU for every analysis but noise
 -------------------------------------
