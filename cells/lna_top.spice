@@ -2,26 +2,26 @@
 * lna_top.spice    2.44 GHz inductorless LNA, top level
 * ==========================================================================
 
-.subckt lna_top VDD VSS VDDO VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt lna_top VDD VSS VSSI VSSD VDDO VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * blocks
 XBIAS  VDD VSS IBIAS VBN VBP                       lna_bias
-XIN    VDD VSS RFIN  STAGE1 VBN VBP                lna_input
+XIN    VDD VSSI RFIN STAGE1 VBN VBP                lna_input
 XGAIN  VDD VSS STAGE1 X VBN VBP                    lna_gain
 XAI    VDD VSS X VBPL                              lna_ai
 XDAC   VDD VSS VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL  lna_dac
 XBUF   VDDO VSSO X RFOUT VBN                       lna_buffer
 
 * rail decoupling, one instance a rail pair
-* Both pairs see the same wire loop, and a two-pin cell keeps VSS and VSSO
-* apart inside it, so the same leaf serves both.
-XDEC   VDD  VSS                                    lna_decap
+* The input side's decoupling returns on VSSD, so that the current of a
+* supply ripple does not lift the ground under the input and gain stages.
+XDEC   VDD  VSSD                                   lna_decap
 XDECO  VDDO VSSO                                   lna_decap
 
 * estimated wire loads
 * Routes of 50 to 150 um on metal 2 to 4 at about 0.1 fF/um, with the
 * MIM bottom plates of the couplings on the stage side.
-CWIN   RFIN   VSS  15f
+CWIN   RFIN   VSSI 15f
 CWS1   STAGE1 VSS  15f
 CWX    X      VSS  20f
 CWOUT  RFOUT  VSSO 20f

@@ -32,6 +32,10 @@ LVSS   DIE_VSS  WVSS      {ground_nh*1e-9}
 RVSS   WVSS     0         {ground_ohm}
 LVSSO  DIE_VSSO WVSSO     {ground_nh*1e-9}
 RVSSO  WVSSO    0         {ground_ohm}
+LVSSI  DIE_VSSI WVSSI     {ground_nh*1e-9}
+RVSSI  WVSSI    0         {ground_ohm}
+LVSSD  DIE_VSSD WVSSD     {ground_nh*1e-9}
+RVSSD  WVSSD    0         {ground_ohm}
 
 * ---------------------------------------------------------------- die
 * bias reference
@@ -54,5 +58,5 @@ IRAIL  DIE_VSS  DIE_VDD   dc 0 ac 0
 IRAILO DIE_VSSO DIE_VDDO  dc 0 ac 0
 
 * RF path
-XFIX   P1     RFIN   DIE_VSS  rf_fixture_return
-XDUT   DIE_VDD DIE_VSS DIE_VDDO DIE_VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
+XFIX   P1     RFIN   DIE_VSSI rf_fixture_return
+XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
