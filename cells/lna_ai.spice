@@ -47,15 +47,14 @@ XRSA   GSA   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 XRSB   GSB   NT    VSS   sky130_fd_pr__res_high_po w=0.35 l=22
 
 * port capacitance
-* The drawn layout puts 62 fF of bottom plates and wiring on X and 37 fF on
-* SA, which moved every trim code up by about 13 (extracted, sparam). The
-* port MIMs are cut to 3 um, the smallest that the layout draws clean.
+* 3 um, the smallest MIM that the layout draws clean, because the drawn
+* bottom plates and wiring already put 62 fF on X and 37 fF on SA.
 XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * tail mirror, 6.8 times the DAC current per side
-* Raised from 5.7 with the drawn load, so ss_cold trims below code 28 and
-* ff_hot above code 3. The loss share above was cut with it to hold G/gm.
+* Centres the trim range on the drawn load, so that ss_cold trims below
+* code 28 and ff_hot above code 3.
 XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 nf=1

@@ -480,6 +480,74 @@ shared by the input stage, the gain stage and the active inductor,
 matters more than VSSO. No circuit change was tried for it. The
 datasheet asks for 0.2 nH or less on each ground.
 
+4.6 Pins of the input side's ground and of the decoupling's return
+------------------------------------------------------------------
+With one VSS pin for the input stage, the gain stage, the active inductor
+and the input side's decoupling, K in the package fell to 0.62 near
+20 GHz, and a 1 V tone at 2.44 GHz on the board's VDD reached RFOUT only
+3.68 dB down. The tone drove its current through the VDD wire into
+lna_decap and back out through the VSS wire, so the die's VSS moved
+176 mV against the board's ground, where RFIN is referred. The pins were
+chosen from one trial on a hand deck of the package testbench at ff_hot,
+code 16, lna_ai and lna_dac extracted, each ground wire 0.2 nH and each
+supply wire 1 nH. K was read over 0.1 to 20 GHz at 40 points a decade,
+and the tone was applied to the board's VDD. The table gives the four
+cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - K, 0.1 to 20 GHz
+     - S21 (dB)
+     - Tone at RFOUT (dB)
+     - Die's VSS (mV)
+     - Die's rail (mV)
+   * - one VSS (as built)
+     - 0.622
+     - 16.36
+     - -3.68
+     - 176
+     - 94
+   * - VSSI for lna_input
+     - 2.305
+     - 16.35
+     - -14.39
+     - 176 (VSSI 5)
+     - 110
+   * - VSSD for the decoupling
+     - 1.824
+     - 17.04
+     - -12.22
+     - 25
+     - 139
+   * - VSSI and VSSD
+     - 10.07
+     - 16.06
+     - -13.63
+     - 17 (VSSI 5)
+     - 140
+
+The current in each wire at 15, 17.5 and 20 GHz, with the one VSS pin,
+was 1.69, 1.53 and 1.44 mA in VDD, 8.43, 7.65 and 7.23 mA in VSS, 0.50,
+0.52 and 0.59 mA in VDDO and 2.48, 2.59 and 2.95 mA in VSSO. With VSSI
+alone the VSSI wire carried 6.37, 3.98 and 3.15 mA, and with VSSD alone
+the VSSD wire 5.46, 4.62 and 4.10 mA, so each new pin took a large part
+of the current that had crossed the shared VSS wire.
+
+Both pins were taken: lna_input's ground is VSSI, and lna_decap on the
+input side returns on VSSD. The tone then reaches RFOUT mainly through
+the rail, because the current-reuse PMOS has its source on VDD, and the
+supply-rejection work starts from there. The same deck with every ground
+wire at 0.5 nH still read K of -0.205, -0.232 and -0.252 at 18.84 GHz
+(codes 0, 16 and 31), with the largest abs(S22) between 0.987 and 1.004,
+and at 1 nH K of -0.56 to -0.60 at 14.96 GHz with abs(S22) of 1.32, so
+the pins alone do not cure the loop above 10 GHz. On the package
+testbench at ff_hot (``signoff sim signoff/lna.toml package --corner
+ff_hot``, 0.1 to 10 GHz) the new pins gave trim code 10, a peak offset of
+9.2 MHz, K of 126, S21 16.71 dB, S11 -13.83 dB and NF 5.48 dB, against
+code 8, 10.1 MHz, K 2.35, 17.19 dB, -13.14 dB and 5.43 dB before.
+
 5. Behavioural model
 ====================
 

@@ -32,10 +32,8 @@ UNIT_CELL = """\
 .subckt lna_dac_cell VDD VSS VBN VCAS D OUT
 
 * current source, 3 uA from the 2u/0.5u lna_bias finger
-* Sized for matching, not for the ratio: at 0.72/0.5 the smallest code
-* step fell to 0.17 of its mean under mismatch. 1.5/2.37 holds 2.92 to
-* 3.05 uA over the process corners, where 0.72/0.5 moved from 2.74 to
-* 3.58 uA with the narrow-width effect.
+* Long and wide for matching and to stay clear of the narrow-width
+* effect, so the unit holds 2.92 to 3.05 uA over the process corners.
 XMCS   NS    VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2.37 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -66,9 +64,9 @@ TOP_HEAD = """\
 * --------------------------------------------------------------------------
 * DAC top, (24 + 2 code) units into the VBPL diode
 * --------------------------------------------------------------------------
-* Two units a step: the S21 peak follows about the 0.34 power of the
-* current, and one unit a step covered only 1.32:1 against the 1.5:1 that
-* the res and cap corners of the bias reference need.
+* Two units a step, because the S21 peak follows about the 0.34 power of
+* the current and must span the 1.5:1 that the res and cap corners of the
+* bias reference need.
 .subckt lna_dac VDD VSS VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL
 
 * VBPL diode, the 4u/0.2u finger of the lna_ai loss and mirror devices
