@@ -8,13 +8,10 @@ import numpy as np
 
 from lna_measure import rf, transient
 from lna_measure.ngspice import Simulator
-from lna_measure.testbench import Testbench
+from lna_measure.testbench import KICK_AT, LATE_START, RING_STEP, RING_STOP, Testbench
 
 PARTS = ["benches/parts/ai_testbench.spice", "benches/parts/drive_kick.spice"]
 CODES = (0, 4, 8, 16, 24, 31)
-KICK_AT = 1e-9
-LATE_START = 10e-9
-RUN_TIME = 25e-9
 
 
 def main():
@@ -25,7 +22,7 @@ def main():
     ratios = {}
     for code in CODES:
         bench.at_corner(code)
-        simulator.command(f"tran 5p {RUN_TIME:g} 0 20p")
+        simulator.command(f"tran 5p {RING_STOP:g} 0 {RING_STEP:g}")
         time = np.real(simulator.vector("time"))
         ratios[code] = max(transient.ring_ratio(time, np.real(simulator.vector(node)), KICK_AT, LATE_START)
                            for node in ("v(x)", "v(rfout)"))

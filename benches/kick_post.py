@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from lna_measure import rf, transient
+from lna_measure.testbench import KICK_AT, LATE_START
 
 CODES = range(32)
-KICK_AT = 1e-9
-LATE_START = 10e-9
 
 
 def read_columns(path):

@@ -2,7 +2,7 @@
 .include benches/parts/lna_testbench.spice
 .include benches/parts/drive_kick.spice
 
-* KLU, as lna_measure's decks: the same figures, solved faster (design note 2.13)
+* KLU, as lna_measure's decks
 .options klu
 
 * The code is changed by altering the trim sources, each the supply times

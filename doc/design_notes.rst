@@ -360,6 +360,30 @@ those of the make signoff that the datasheet quotes. Of the 458 values
 in the two values.csv files of that run one differed, in its last
 digit: peak_mismatch at tt, sample 8, 0.176 MHz against 0.175 MHz.
 
+2.14 CI above its CPU budget
+----------------------------
+CI on a clean clone of the landed design took 273 CPU-minutes (user
+16036 s, system 327 s) against a budget of 120, so that the later modes
+and the drawing of every leaf still fit. .ci/run now prints its own wall
+and CPU time (the shell's times, children included). One kick run at tt
+(``signoff sim signoff/lna.toml kick --corner tt -j 1``) took 568.9 s of
+user time, nearly all in the 32 ring transients of 25 ns with a 20 ps
+step cap. A profile of one sparam run at tt gave, in seconds: load 2.9,
+reset 1.05, trim sweep of 131 points 0.7, move to the corner 1.08, sweep
+of 199 points 1.45, noise 1.56 and the ring transient 14.3 (25 ns, 20
+ps), 9.15 with a 15 ns stop. The late window was cut from 10-25 ns to
+10-15 ns and the step cap from 20 to 40 ps, shared by both benches
+through lna_measure.testbench (RING_STOP, RING_STEP). On the whole chain
+at code 0, tt, the ratio at X and at RFOUT read 0.00112 and 0.00077 with
+25 ns and 20 ps (1276 points) and 0.00166 and 0.00055 with 15 ns and 40
+ps (406 points); late windows of 10-25, 10-13 and 6-13 ns read 0.00112,
+0.00118 and 0.00383 at X. The planted ai_loss_cell fault read 0.947 and
+1.285 before and 0.750 and 1.026 after, still above the row's 0.1. The
+kick run at tt then took 205.2 s. A stability sweep of 20 points a
+decade instead of 50 gave the same K, mu and delta but saved only 4%, so
+it was left; ai_linearity was left alone because its 20 ps step carries
+0.01 dB of a 0.03 dB margin (note 2.12).
+
 3. Layout
 =========
 

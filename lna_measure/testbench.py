@@ -16,6 +16,12 @@ TRIM_SWEEP = (1.2e9, 3.8e9, 131)
 KICK_AT = 1e-9
 LATE_START = 10e-9
 
+# The late window ends 4 ns after it starts, long enough for a full period of
+# a mode down to 250 MHz. A 40 ps step cap keeps 10 points a period at
+# 2.44 GHz, and the step control shortens it wherever a mode rings.
+RING_STOP = 15e-9
+RING_STEP = 40e-12
+
 
 class BenchError(RuntimeError):
     """The bench could not be set up or a figure could not be measured."""
@@ -36,12 +42,10 @@ def number(name):
         raise BenchError(f"{name} = {text!r} is not a number") from None
 
 
-# ngspice's KLU solver factors the extracted core's matrix faster than
-# Sparse: the benches took 1.07 to 2.4 times less CPU on it, with the same
-# figures to the printed digit (design note 2.13). ngspice 45 has no noise
-# analysis on KLU, so noise_spectrum turns to Sparse for its sweep. The
-# solver is chosen when the deck is read; the option command can only
-# turn a KLU deck to Sparse and back.
+# KLU factors the extracted core's matrix faster than Sparse. ngspice 45
+# runs no noise analysis on KLU, so noise_spectrum turns to Sparse for its
+# sweep. The solver is chosen when the deck is read, and the option command
+# can only turn a KLU deck to Sparse and back.
 SOLVER = ".options klu"
 _OPTIONS = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
 
@@ -204,10 +208,10 @@ class Testbench:
         frequency, density = self.noise_spectrum(output, source, start, stop, points)
         return noise.noise_figure_curve_db(frequency, density)
 
-    def ring_ratio(self, nodes, stop=25e-9, kick_at=KICK_AT, late_start=LATE_START):
+    def ring_ratio(self, nodes, stop=RING_STOP, kick_at=KICK_AT, late_start=LATE_START):
         """Worst ring ratio over nodes after the kick that the deck's port carries."""
         self.simulator.command("save " + " ".join(f"v({node})" for node in nodes))
-        self.simulator.command(f"tran 5p {stop:g} 0 20p")
+        self.simulator.command(f"tran 5p {stop:g} 0 {RING_STEP:g}")
         time = np.real(self.simulator.vector("time"))
         ratios = [transient.ring_ratio(time, np.real(self.simulator.vector(f"v({node})")),
                                        kick_at, late_start)
