@@ -50,6 +50,25 @@ BIAS_RES       = dict(w=0.35, l=22)      # XRXA, XRXB, XRSA, XRSB
 ARRAY_ROWS     = 13
 ARRAY_COLUMNS  = 10
 
+# ==========================================================================
+# Current density
+# ==========================================================================
+# Average limits at a junction temperature of 90 C, DCCURRENTDENSITY of the
+# kit's technology LEF (sky130_fd_sc_hd__nom.tlef). The LEF gives none for
+# licon and li.
+CUT_LIMIT_MA   = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}     # per cut
+WIRE_LIMIT_MA  = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}         # per um of width
+
+# Branch currents at ff_hot (1.9 V, 85 C), code 31, schematic operating point
+LOSS_P_MA      = 1.49    # XMLA, XMLB each
+LOSS_RES_MA    = 0.52    # XRLA, XRLB each
+MIRROR_MA      = 0.31    # XMPM into XMNT
+SIDE_MA        = 2.00    # XMXA and XMSA in series, and the B side
+PMOS_ROW_MA    = 2 * LOSS_P_MA + MIRROR_MA
+DAC_MA         = 0.35    # XMPD, 86 units
+UNIT_MA        = 0.004   # one DAC unit, into XMPD or dumped to VDD
+BIAS_MA        = 0.009   # XMNB, XMPB, XMPC and XMNC each
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_lna_dac as dac_netlist  # noqa: E402
@@ -70,6 +89,27 @@ GRID = 0.005
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def cuts(level, current):
+    """Cuts of one via level that carry a current in mA within the kit's limit."""
+    return max(1, math.ceil(current / CUT_LIMIT_MA[level] - 1e-9))
+
+
+def wire_width(level, current, width):
+    """The width asked for, checked against the kit's limit for the current."""
+    if current > WIRE_LIMIT_MA[level] * width + 1e-9:
+        raise SystemExit(f"{width} um of {level} carries {current} mA, over {WIRE_LIMIT_MA[level]} mA/um")
+    return width
+
+
+# cut size, pitch, lower metal and enclosure, upper metal and enclosure
+VIA_SHAPES = {
+    "mcon": (0.17, 0.40, "li", 0.08, "met1", 0.06),
+    "via1": (0.15, 0.35, "met1", 0.085, "met2", 0.085),
+    "via2": (0.20, 0.45, "met2", 0.085, "met3", 0.1),
+    "via3": (0.20, 0.45, "met3", 0.1, "met4", 0.1),
+}
 
 
 class Canvas:
@@ -109,31 +149,40 @@ class Canvas:
         self.cell.insert(db.DCellInstArray(child_cell.cell_index(), trans))
 
     # contacts and vias
-    def mcon(self, x, y):
-        self.square("mcon", x, y, 0.17)
-        self.square("li", x, y, 0.33)
-        self.square("met1", x, y, 0.29)
+    def vias(self, level, x, y, current=0.0, columns=1):
+        """An array of cuts centred on (x, y), sized for a current in mA.
 
-    def via1(self, x, y):
-        self.square("via1", x, y, 0.15)
-        self.square("met1", x, y, 0.32)
-        self.square("met2", x, y, 0.32)
+        Rows are added until the count is reached, so the array may hold a
+        few more cuts than the current needs. Returns the count drawn.
+        """
+        size, pitch, low, low_enclosure, high, high_enclosure = VIA_SHAPES[level]
+        rows = math.ceil(cuts(level, current) / columns)
+        width, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
+        for row in range(rows):
+            for column in range(columns):
+                self.square(level, x + (column - (columns - 1) / 2) * pitch, y + (row - (rows - 1) / 2) * pitch, size)
+        for name, enclosure in ((low, low_enclosure), (high, high_enclosure)):
+            self.box(name, x - width / 2 - enclosure, y - height / 2 - enclosure,
+                     x + width / 2 + enclosure, y + height / 2 + enclosure)
+        return rows * columns
 
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("met2", x, y, 0.37)
-        self.square("met3", x, y, 0.4)
+    def mcon(self, x, y, current=0.0, columns=1):
+        return self.vias("mcon", x, y, current, columns)
 
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.square("met3", x, y, 0.4)
-        self.square("met4", x, y, 0.4)
+    def via1(self, x, y, current=0.0, columns=1):
+        return self.vias("via1", x, y, current, columns)
 
-    def stack(self, x, y, low, high):
-        steps = {"li": self.mcon, "met1": self.via1, "met2": self.via2, "met3": self.via3}
+    def via2(self, x, y, current=0.0, columns=1):
+        return self.vias("via2", x, y, current, columns)
+
+    def via3(self, x, y, current=0.0, columns=1):
+        return self.vias("via3", x, y, current, columns)
+
+    def stack(self, x, y, low, high, current=0.0, columns=1):
+        steps = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
         levels = list(steps) + ["met4"]
         for level in levels[levels.index(low):levels.index(high)]:
-            steps[level](x, y)
+            self.vias(steps[level], x, y, current, columns)
         for level in levels[levels.index(low) + 1:levels.index(high) + 1]:
             if level in ("met3", "met4"):
                 self.square(level, x, y, 0.5)
@@ -278,6 +327,8 @@ class UnitCell:
         width, height = self.WIDTH, self.HEIGHT
         source, cascode = devices["unit_source"], devices["unit_cascode"]
         switch, driver = devices["unit_switch"], devices["unit_driver"]
+
+        # Every cut in the cell carries at most one unit's current (UNIT_MA), so one is enough.
 
         # rails and taps
         canvas.hline("met1", 0, width, 0, self.RAIL)
@@ -482,30 +533,31 @@ def draw_dac(layout, devices):
         for strip, net in site_nets(sites[row, column]).items():
             strip_x = x + unit.strips[strip]
             if net in tracks:
-                top.via2(strip_x, row_y(row, tracks[net]))
+                top.via2(strip_x, row_y(row, tracks[net]), UNIT_MA)    # 1 x via2, 0.004 mA
             elif net == "VDD":
-                top.via1(strip_x, row_y(row, height - 0.23))
+                top.via1(strip_x, row_y(row, height - 0.23), UNIT_MA)
             else:
-                top.via1(strip_x, row_y(row, 0.23))
+                top.via1(strip_x, row_y(row, 0.23), UNIT_MA)
 
     # tracks and their trunks
+    row_current = columns * UNIT_MA
     for row in range(rows):
         for net, local in tracks.items():
             y = row_y(row, local)
             top.hline("met3", trunk_x[net] - 0.4, right, y, unit.TRACK_WIDTH)
-            top.via3(trunk_x[net], y)
+            top.via3(trunk_x[net], y, row_current)    # 1 x via3, 0.04 mA
 
-    # rails to the straps
+    # rails to the straps, each rail shared by two rows
     for boundary in range(rows + 1):
         net = "VSS" if boundary % 2 == 0 else "VDD"
-        top.hline("met1", strap_x["VDD"] - 0.5, 0, boundary * height, unit.RAIL)
-        top.via1(strap_x[net], boundary * height)
+        top.hline("met1", strap_x["VDD"] - 0.5, 0, boundary * height, wire_width("met1", 2 * row_current, unit.RAIL))
+        top.via1(strap_x[net], boundary * height, 2 * row_current)    # 1 x via1, 0.08 mA
 
     bias = draw_dac_bias(top, devices, strap_x, trunk_x)
 
     for net, x in strap_x.items():
         bottom = bias[net]
-        top.vline("met2", x, bottom, array_top + 1.0, 0.8)
+        top.vline("met2", x, bottom, array_top + 1.0, wire_width("met2", DAC_MA + 4 * BIAS_MA, 0.8))
         top.label("met2", net, x, array_top + 0.8)
     for net, x in trunk_x.items():
         bottom = bias.get(net, row_y(0, tracks[net]) - 0.2)
@@ -530,6 +582,8 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
              ("diode_vbpl", ["VDD", "VBPL"], "VBPL", "VDD"),
              ("diode_vbpl", ["VDD", "VBPL"], "VBPL", "VDD")]
 
+    # XMPD's two fingers carry the DAC current, the others the cascode bias
+    finger_current = {"diode_vbpl": DAC_MA / 2}
     x = 1.0
     placed = []
     for name, column_nets, gate_net, ring_net in order:
@@ -543,13 +597,14 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
 
     reach = {net: [] for net in set(upper) | set(lower)}
     for item, column_nets, gate_net, ring_net in placed:
+        current = finger_current.get(item.cell.name, BIAS_MA)
         for index, net in enumerate(column_nets):
             column = item.column(index)
             via_y = column.top - 0.2
             top.box("met1", column.center().x - 0.16, via_y - 0.16, column.center().x + 0.16, column.top)
-            top.via1(column.center().x, via_y)
-            top.vline("met2", column.center().x, via_y, upper[net], 0.32)
-            top.via2(column.center().x, upper[net])
+            top.via1(column.center().x, via_y, current)    # 1 x via1, XMPD 0.175 mA
+            top.vline("met2", column.center().x, via_y, upper[net], wire_width("met2", current, 0.32))
+            top.via2(column.center().x, upper[net], current)    # 1 x via2, XMPD 0.175 mA
             reach[net].append(column.center().x)
         pad = item.pad()
         top.via1(pad.center().x, pad.center().y)
@@ -571,15 +626,18 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
     reach["NB"].append(nb_jumper)
 
     # buses to straps and trunks
+    # XMPD's current crosses the upper VDD and VBPL buses, the bias current the rest
+    bus_current = {"VDD": DAC_MA + 2 * BIAS_MA, "VBPL": DAC_MA}
     ends = strap_x | trunk_x
     for buses in (upper, lower):
         for net, y in buses.items():
+            current = bus_current.get(net, 2 * BIAS_MA) if buses is upper else 0.0
             points = [x for x in reach[net]] + ([ends[net]] if net in ends else [])
             if net in trunk_x:
-                top.via3(trunk_x[net], y)
+                top.via3(trunk_x[net], y, current)    # 1 x via3, VBPL 0.35 mA
             elif net in strap_x:
-                top.via2(strap_x[net], y)
-            top.hline("met3", min(points) - 0.25, max(points) + 0.25, y, 0.5)
+                top.via2(strap_x[net], y, current)    # 1 x via2, VDD 0.37 mA
+            top.hline("met3", min(points) - 0.25, max(points) + 0.25, y, wire_width("met3", current, 0.5))
 
     # VBPL bypass, top plate on VBPL and bottom plate on VDD
     mim = devices["bypass"]
@@ -652,6 +710,8 @@ def draw_ai(layout, devices):
     strip_x = 8.0          # X, XB, SA, SB verticals, on the coupling caps' bottom-plate strips
     vss_x = 2.0            # VSS verticals at both sides of the centre
     vertical = 0.8         # met4 verticals
+    vss_width = 1.4        # three via3 columns
+    vdd_width = 1.6        # four via3 columns
 
     # ------------------------------------------------------------ NMOS row
     segment = devices["pair_segment"]
@@ -675,7 +735,7 @@ def draw_ai(layout, devices):
         for index, net in enumerate(columns):
             column = placed.column(index)
             strip_vias(top, column)
-            top.square("via2", column.center().x, buses_n[net], 0.2)
+            top.square("via2", column.center().x, buses_n[net], 0.2)    # 1 x via2, 0.33 mA a finger
         for index, net in enumerate(gates):
             pad = placed.pad(index)
             x, y = pad.center().x, pad.center().y + 0.05
@@ -688,7 +748,7 @@ def draw_ai(layout, devices):
             top.via2(x, gate_buses[net])
             reach[net].append(x)
     for net, y in buses_n.items():
-        top.hline("met3", left, right, y, 0.8)
+        top.hline("met3", left, right, y, wire_width("met3", SIDE_MA, 0.8))
     for x in (ring_n[0], ring_n[2]):
         top.hline("met3", x - 0.2, left if x < 0 else right, buses_n["VSS"], 0.8)
         top.stack(x, buses_n["VSS"], "li", "met3")
@@ -708,12 +768,12 @@ def draw_ai(layout, devices):
         strip_vias(top, column)
         if net == "NT":
             top.vline("met2", column.center().x, nt_y, column.bottom, 0.32)
-            top.stack(column.center().x, nt_y, "met2", "met4")
+            top.stack(column.center().x, nt_y, "met2", "met4", MIRROR_MA)    # 1 x via2 and via3, 0.31 mA
         else:
-            top.square("via2", column.center().x, buses_p[net], 0.2)
+            top.square("via2", column.center().x, buses_p[net], 0.2)        # 1 x via2, 0.15 mA, two fingers
     ring_p = prow.ring
     for net, y in buses_p.items():
-        top.hline("met3", prow.diff.left, prow.diff.right, y, 0.9)
+        top.hline("met3", prow.diff.left, prow.diff.right, y, wire_width("met3", PMOS_ROW_MA, 0.9))
     for x in (ring_p.left + 0.085, ring_p.right - 0.085):
         top.hline("met3", x, prow.diff.left if x < 0 else prow.diff.right, buses_p["VDD"], 0.9)
         top.stack(x, buses_p["VDD"], "li", "met3")
@@ -748,9 +808,9 @@ def draw_ai(layout, devices):
     # bottom plates: X and XB up from the NMOS row, SA and SB down
     for net, cap, start in (("XB", "XCXA", buses_n["XB"]), ("X", "XCXB", buses_n["XB"])):
         x = caps[cap].strip.center().x
-        top.vline("met4", x, start, caps[cap].strip.bottom + 0.3, vertical)
-        top.via3(x, buses_n[net])
-        top.via3(x, buses_p[net])
+        top.vline("met4", x, start, caps[cap].strip.bottom + 0.3, wire_width("met4", SIDE_MA, vertical))
+        top.via3(x, buses_n[net], SIDE_MA, columns=3)                  # 6 x via3, 2.0 mA
+        top.via3(x, buses_p[net], LOSS_P_MA, columns=2)                # 4 x via3, 1.49 mA
     for net, cap, start in (("SB", "XCSA", buses_n["SB"]), ("SA", "XCSB", buses_n["SB"])):
         x = caps[cap].strip.center().x
         top.vline("met4", x, caps[cap].strip.top - 0.3, start, vertical)
@@ -803,10 +863,10 @@ def draw_ai(layout, devices):
             tie = (ring.right - 0.085, tie[1])
         return ends[0], ends[1], tie
 
-    def supply(x, y, rail_y):
-        top.stack(x, y, "met1", "met4")
-        top.vline("met4", x, min(y, rail_y), max(y, rail_y), vertical)
-        top.via3(x, rail_y)
+    def supply(x, y, rail_y, current=0.0):
+        top.stack(x, y, "met1", "met4", current, columns=2)
+        top.vline("met4", x, min(y, rail_y), max(y, rail_y), wire_width("met4", current, vertical))
+        top.via3(x, rail_y, current, columns=2)
 
     def ring_tie(point, rail_y):
         x, y = point
@@ -821,9 +881,11 @@ def draw_ai(layout, devices):
         plate = port_plates["XB" if sign < 0 else "X"]
         edge = plate.left if sign < 0 else plate.right
         inner, outer, tie = horizontal_resistor(devices["loss_res"], edge + sign * 2.0, mirrored, top_row, True)
-        top.stack(inner.center().x, inner.center().y, "met1", "met4")
-        top.hline("met4", min(edge, inner.center().x), max(edge, inner.center().x), inner.center().y, vertical)
-        supply(outer.center().x, outer.center().y, vdd_top)
+        # 2 x via1, via2 and via3 at each head, 0.52 mA
+        top.stack(inner.center().x, inner.center().y, "met1", "met4", LOSS_RES_MA, columns=2)
+        top.hline("met4", min(edge, inner.center().x), max(edge, inner.center().x), inner.center().y,
+                  wire_width("met4", LOSS_RES_MA, vertical))
+        supply(outer.center().x, outer.center().y, vdd_top, LOSS_RES_MA)
         ring_tie(tie, vss_top)
 
         # gate bias of the cross pair, plate top edge to VDD
@@ -847,11 +909,17 @@ def draw_ai(layout, devices):
     tail = devices["tail"]
     drain = tail.columns[1]
     placed = Placed(top, tail, -drain.center().x, 0, top=bottom_row)
-    top.stack(0, placed.column(1).center().y, "met1", "met4")
+    top.stack(0, placed.column(1).center().y, "met1", "met4", MIRROR_MA)    # 2 x via1, 1 x via2 and via3, 0.31 mA
     source = placed.column(0)
     ring = placed.ring
     top.vline("met1", source.center().x, source.top - 0.5, ring.top - 0.085, 0.29)
     top.mcon(source.center().x, ring.top - 0.085)
+
+    # The tail current leaves on metal to the VSS vertical, not through the ring's li.
+    source_y = source.top - 0.8
+    top.via1(source.center().x, source_y, MIRROR_MA)                          # 2 x via1, 0.31 mA
+    top.hline("met2", -vss_x, source.center().x, source_y, wire_width("met2", MIRROR_MA, 0.32))
+    top.stack(-vss_x, source_y, "met2", "met4", MIRROR_MA)                      # 1 x via2 and via3, 0.31 mA
     pad = placed.pad()
     top.via1(pad.center().x, pad.center().y)
     top.vline("met2", pad.center().x, nt_rail, pad.center().y, 0.32)
@@ -863,16 +931,16 @@ def draw_ai(layout, devices):
     # ------------------------------------------------------------ rails
     width = caps["XCXB"].bbox.right
     top.hline("met3", -width, width, vss_top, 1.0)
-    top.hline("met3", -width, width, vdd_top, 1.0)
+    top.hline("met3", -width, width, vdd_top, wire_width("met3", PMOS_ROW_MA + 2 * LOSS_RES_MA, 1.0))
     top.hline("met3", -width, width, nt_rail, 0.6)
-    top.hline("met3", -width, width, vss_bottom, 1.0)
+    top.hline("met3", -width, width, vss_bottom, wire_width("met3", 2 * SIDE_MA + MIRROR_MA, 1.0))
     for sign in (-1, 1):
-        top.vline("met4", sign * vss_x, vss_bottom, vss_top, vertical)
+        top.vline("met4", sign * vss_x, vss_bottom, vss_top, wire_width("met4", SIDE_MA + MIRROR_MA, vss_width))
         for y in (vss_bottom, vss_top, buses_n["VSS"]):
-            top.via3(sign * vss_x, y)
-    top.vline("met4", 0, buses_p["VDD"], vdd_top, vertical)
-    top.via3(0, buses_p["VDD"])
-    top.via3(0, vdd_top)
+            top.via3(sign * vss_x, y, SIDE_MA + MIRROR_MA, columns=3)    # 6 x via3, 2.31 mA
+    top.vline("met4", 0, buses_p["VDD"], vdd_top, wire_width("met4", PMOS_ROW_MA, vdd_width))
+    top.via3(0, buses_p["VDD"], PMOS_ROW_MA, columns=4)                  # 8 x via3, 3.29 mA
+    top.via3(0, vdd_top, PMOS_ROW_MA, columns=4)                         # 8 x via3, 3.29 mA
     top.label("met3", "VDD", -width + 1.0, vdd_top)
     top.label("met3", "VSS", -width + 1.0, vss_bottom)
     return top
