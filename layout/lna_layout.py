@@ -149,14 +149,14 @@ class Canvas:
         self.cell.insert(db.DCellInstArray(child_cell.cell_index(), trans))
 
     # contacts and vias
-    def vias(self, level, x, y, current=0.0, columns=1):
+    def vias(self, level, x, y, current=0.0, columns=1, least=1):
         """An array of cuts centred on (x, y), sized for a current in mA.
 
         Rows are added until the count is reached, so the array may hold a
         few more cuts than the current needs. Returns the count drawn.
         """
         size, pitch, low, low_enclosure, high, high_enclosure = VIA_SHAPES[level]
-        rows = math.ceil(cuts(level, current) / columns)
+        rows = math.ceil(max(cuts(level, current), least) / columns)
         width, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
         for row in range(rows):
             for column in range(columns):
@@ -178,11 +178,11 @@ class Canvas:
     def via3(self, x, y, current=0.0, columns=1):
         return self.vias("via3", x, y, current, columns)
 
-    def stack(self, x, y, low, high, current=0.0, columns=1):
+    def stack(self, x, y, low, high, current=0.0, columns=1, least=1):
         steps = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
         levels = list(steps) + ["met4"]
         for level in levels[levels.index(low):levels.index(high)]:
-            self.vias(steps[level], x, y, current, columns)
+            self.vias(steps[level], x, y, current, columns, least)
         for level in levels[levels.index(low) + 1:levels.index(high) + 1]:
             if level in ("met3", "met4"):
                 self.square(level, x, y, 0.5)
@@ -863,10 +863,10 @@ def draw_ai(layout, devices):
             tie = (ring.right - 0.085, tie[1])
         return ends[0], ends[1], tie
 
-    def supply(x, y, rail_y, current=0.0):
-        top.stack(x, y, "met1", "met4", current, columns=2)
+    def supply(x, y, rail_y, current=0.0, least=1):
+        top.stack(x, y, "met1", "met4", current, columns=3 if least > 1 else 1, least=least)
         top.vline("met4", x, min(y, rail_y), max(y, rail_y), wire_width("met4", current, vertical))
-        top.via3(x, rail_y, current, columns=2)
+        top.vias("via3", x, rail_y, current, 2 if least > 1 else 1, min(least, 4))
 
     def ring_tie(point, rail_y):
         x, y = point
@@ -881,11 +881,13 @@ def draw_ai(layout, devices):
         plate = port_plates["XB" if sign < 0 else "X"]
         edge = plate.left if sign < 0 else plate.right
         inner, outer, tie = horizontal_resistor(devices["loss_res"], edge + sign * 2.0, mirrored, top_row, True)
-        # 2 x via1, via2 and via3 at each head, 0.52 mA
-        top.stack(inner.center().x, inner.center().y, "met1", "met4", LOSS_RES_MA, columns=2)
+        # 0.52 mA needs 2 cuts a level. Each head gets 9 x via1, via2 and via3, and
+        # the rail 4 x via3, because the stacks sit in series with the loss and
+        # lower G/gm (about 1.3 ohm a head instead of 5.7 ohm with 2 cuts).
+        top.stack(inner.center().x, inner.center().y, "met1", "met4", LOSS_RES_MA, columns=3, least=9)
         top.hline("met4", min(edge, inner.center().x), max(edge, inner.center().x), inner.center().y,
                   wire_width("met4", LOSS_RES_MA, vertical))
-        supply(outer.center().x, outer.center().y, vdd_top, LOSS_RES_MA)
+        supply(outer.center().x, outer.center().y, vdd_top, LOSS_RES_MA, least=9)
         ring_tie(tie, vss_top)
 
         # gate bias of the cross pair, plate top edge to VDD
