@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep curves curve-plots records record-plots clean
+.PHONY: sparam test unit model layout layout-plots layout-currents signoff pending crossings servo currents package-sweep curves curve-plots records record-plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -31,6 +31,10 @@ layout:
 layout-plots: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_dac.gds doc/layout_lna_dac.png
 	$(PYTHON) layout/plot_layout.py build/layout/lna_ai.gds doc/layout_lna_ai.png
+
+# branch currents that size the drawn cells' vias, and G/gm, outside CI
+layout-currents:
+	signoff sim -j 1 --out build/layout-currents layout/branch_currents.toml branches --corner ff_hot,fs_cold
 
 # Both configurations run side by side, each with its own log, which is
 # printed whole once both have ended.

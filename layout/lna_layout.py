@@ -59,7 +59,8 @@ ARRAY_COLUMNS  = 10
 CUT_LIMIT_MA   = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}     # per cut
 WIRE_LIMIT_MA  = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}         # per um of width
 
-# Branch currents at ff_hot (1.9 V, 85 C), code 31, schematic operating point
+# Branch currents at ff_hot (1.9 V, 85 C) and code 31, the schematic's operating
+# point by layout/branch_currents.sp (make layout-currents)
 LOSS_P_MA      = 1.49    # XMLA, XMLB each
 LOSS_RES_MA    = 0.52    # XRLA, XRLB each
 MIRROR_MA      = 0.31    # XMPM into XMNT
