@@ -658,6 +658,131 @@ where the first estimate allowed 25 fF for its bottom plate and wiring.
 The active inductor was re-centred on this load (design note 1.17), and
 every row of section 3 is simulated with it.
 
+Every DC path of the drawn cells is held within the kit's average current
+density at 90 C (the technology LEF, sky130_fd_sc_hd__nom.tlef), as this
+table shows. The currents are the schematic's operating point at ff_hot
+(1.9 V, 85 C) and code 31, the corner and code that draw the most, by
+``signoff sim layout/branch_currents.toml branches --corner ff_hot -j 1``
+(``make layout-currents``). At code 0 the DAC dumps the current of its
+switched-off units to VDD, which leaves its supply current at 0.36 mA.
+The LEF gives no figure for licon and li. Each licon of a device column
+carries 0.02 mA or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Path
+     - Current
+     - Vias
+     - Limit at 90 C
+     - Use
+   * - lna_ai
+     - VDD rail to the PMOS row, each end of the riser
+     - 3.28 mA
+     - 8 via3
+     - 3.84 mA
+     - 85 %
+   * - lna_ai
+     - VDD riser, 1.6 um of metal 4
+     - 3.28 mA
+     - -
+     - 10.9 mA
+     - 30 %
+   * - lna_ai
+     - VDD rail, 1.0 um of metal 3
+     - 4.30 mA
+     - -
+     - 6.8 mA
+     - 63 %
+   * - lna_ai
+     - PMOS source or drain column, two fingers
+     - 0.15 mA
+     - 1 via2
+     - 0.48 mA
+     - 31 %
+   * - lna_ai
+     - PMOS row's X or XB bus to its riser
+     - 1.49 mA
+     - 4 via3
+     - 1.92 mA
+     - 77 %
+   * - lna_ai
+     - X or XB riser to the NMOS row
+     - 2.00 mA
+     - 6 via3
+     - 2.88 mA
+     - 69 %
+   * - lna_ai
+     - NMOS drain or source column, one finger
+     - 0.33 mA
+     - 1 via2
+     - 0.48 mA
+     - 69 %
+   * - lna_ai
+     - NMOS VSS bus to a VSS vertical, vertical to the VSS rail
+     - 2.30 mA
+     - 6 via3
+     - 2.88 mA
+     - 80 %
+   * - lna_ai
+     - VSS rail, 1.0 um of metal 3
+     - 4.30 mA
+     - -
+     - 6.8 mA
+     - 63 %
+   * - lna_ai
+     - loss resistor head, each level of via1 to via3
+     - 0.51 mA
+     - 9 a level
+     - 2.61 mA (via1)
+     - 20 %
+   * - lna_ai
+     - loss resistor to the VDD rail
+     - 0.51 mA
+     - 4 via3
+     - 1.92 mA
+     - 27 %
+   * - lna_ai
+     - tail mirror, XMPM to XMNT and XMNT to the VSS vertical
+     - 0.31 mA
+     - 1 via2 or via3, 2 via1
+     - 0.48 mA, 0.58 mA
+     - 64 %, 53 %
+   * - lna_dac
+     - VBPL diode XMPD, each finger's column
+     - 0.17 mA
+     - 1 via1, 1 via2
+     - 0.29 mA, 0.48 mA
+     - 59 %, 36 %
+   * - lna_dac
+     - VBPL bus to its trunk
+     - 0.34 mA
+     - 1 via3
+     - 0.48 mA
+     - 71 %
+   * - lna_dac
+     - VDD strap to the bias row
+     - 0.36 mA
+     - 1 via2
+     - 0.48 mA
+     - 75 %
+   * - lna_dac
+     - unit rail to its strap, two rows of 10 units
+     - 0.08 mA
+     - 1 via1
+     - 0.29 mA
+     - 27 %
+   * - lna_dac
+     - VDD and VSS straps, 0.8 um of metal 2
+     - 0.36 mA
+     - -
+     - 2.24 mA
+     - 16 %
+
+The series resistance of the active inductor's loss path and its effect
+on G/gm are estimated in design note 3.8.
+
 .. image:: layout_lna_dac.png
 
 .. image:: layout_lna_ai.png

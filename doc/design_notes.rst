@@ -424,6 +424,93 @@ of wiring instead of 515.7 fF, of which 188.2 fF goes to VCAS (was
 deck and Magic's full rules) is clean, LVS matches uniquely, and the
 dropped-unit fault is still caught by lvs.
 
+3.7 Single vias over the kit's current density in lna_ai
+--------------------------------------------------------
+Every current-carrying via of lna_ai was single. At ff_hot (1.9 V, 85 C)
+and code 31 the schematic's operating point (``signoff sim
+layout/branch_currents.toml branches --corner ff_hot -j 1``) puts 1.49 mA
+in each loss PMOS, 0.51 mA in each loss resistor, 2.00 mA down each side
+of the pairs and 0.31 mA in the tail mirror, 4.30 mA from VDD in all. The
+kit's technology LEF (sky130_fd_sc_hd__nom.tlef, average at 90 C) allows
+0.36 mA an mcon, 0.29 mA a via1, 0.48 mA a via2 or via3, 2.8 mA/um on
+metal 1 and 2 and 6.8 mA/um on metal 3 and 4. The single via3 that fed
+VDD to the PMOS row carried 6.8 times its limit, those joining X and XB to
+the rows 3.1 and 4.2 times, those taking VSS out 4.8 times and the via1
+at each resistor head 1.8 times. The tail current left through the li of
+the tail diode's guard ring, for which the LEF gives no figure, and one
+via1 (1.1 times).
+
+The layout script now holds the branch currents as named constants and
+sizes each via array from its current, with the count and the current
+beside it. VDD comes down a 1.6 um metal-4 riser with 8 via3 at each end.
+X and XB join the PMOS row through 4 via3 and the NMOS row through 6, and
+the VSS verticals are 1.4 um wide with 6 via3 at each bus and rail. The
+tail current goes on metal 2 to the left VSS vertical. Each loss resistor
+head has 9 cuts a level where 2 would carry the current, for the series
+resistance of note 3.8. lna_dac is unchanged, because its largest branch,
+the VBPL diode's 0.34 mA at code 31, fits one via2 or via3, and each of
+its two fingers (0.17 mA) one via1. The drawn cells stayed DRC clean and
+LVS matched at the first build. The use of each path is tabulated in the
+datasheet, section 7.
+
+3.8 Series resistance of the loss path
+--------------------------------------
+A capacitance-only extraction shows no via or strap resistance, so the
+loss path of one side was counted by hand from the kit's figures: 9.3 ohm
+an mcon, 4.5 ohm a via1, 3.41 ohm a via2 or via3 and 0.047 ohm/sq on
+metal 3 and 4 (RESISTANCE in the technology LEF, the same values as
+Magic's extraction rules). The resistor's licon heads are in its model.
+The figures are in ohm, with the single vias of the first drawing beside
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the path
+     - Drawn
+     - Single vias
+   * - VDD rail to the outer head (via3, 13.3 um of 0.8 um metal 4)
+     - 1.63
+     - 4.19
+   * - Both heads (via1, via2 and via3, 9 or 1 a level, and 48 mcon each)
+     - 2.90
+     - 23.03
+   * - Inner head to the PMOS row's X bus (metal-4 straps, port MIM plate,
+       coupling MIM strip)
+     - 0.98
+     - 0.98
+   * - Loss resistor's own path
+     - 5.5
+     - 28.2
+   * - X bus of the PMOS row to the NMOS drains, shared with the loss PMOS
+     - 2.0
+     - 4.8
+   * - Loss PMOS's own source and drain vias
+     - 0.4 and 1.3
+     - 0.4 and 3.8
+
+G/gm is taken here as the loss conductance of one side, XMLA's gds and
+XRLA in parallel, over the gm of the cross device XMXA. At code 0 and
+fs_cold the schematic gives gds 2.635 mS, R 376.8 ohm and gm 4.477 mS, so
+G/gm is 1.182 (``signoff sim layout/branch_currents.toml branches
+--corner fs_cold -j 1``). The resistances above lower it to 1.158 on the
+drawn cell, where the single vias gave 1.106. The VDD riser that both
+sides share (2.4 ohm) carries no current of the differential mode and is
+left out. Counted as one side's own it gives 1.152. The pairs' source
+resistance lowers gm and so raises G/gm, and is left out too.
+
+3.9 G/gm under 1.2 at code 0, fs_cold
+-------------------------------------
+The plan asks for G/gm of 1.2 or more at code 0 at fs_cold, and the
+comment on the loss devices in the lna_ai cell says they are sized for
+it. With the definition of note 3.8 the schematic gives 1.182 at fs_cold,
+1.284 at ss_cold, 1.360 at tt, 1.484 at ff_hot and 1.536 at sf_hot, all at
+code 0, and the drawn cell about 1.158 at fs_cold. The margin is smaller
+than planned but still above 1. The cells were not changed with the via
+arrays, so the shortfall stays open. A smaller loss resistor or wider loss
+PMOS would raise G, but it moves the trim codes, so every trim row must
+then be run again.
+
 4. Supply and package
 =====================
 
