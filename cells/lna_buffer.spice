@@ -5,8 +5,16 @@
 .subckt lna_buffer VDDO VSSO X RFOUT VBN
 
 * follower, gm about 40 mS at 3 mA
-XMF    VDDO  X     SRC   VSSO sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
+XMF    VDDO  GATE  SRC   VSSO sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 + ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* gate stopper, about 200 ohm
+* With its gate held at X, the follower is a common-gate stage from RFOUT
+* to VDDO, and the bondwires of VDDO and VSSO with the sink's and the
+* pad's capacitance to VSSO close a loop that shows a negative resistance
+* at RFOUT from 8 to 20 GHz.  The resistor lets the gate follow the source
+* through Cgs above about 7 GHz and costs 0.1 dB of S21 at 2.44 GHz.
+XRG    X     GATE  VSSO       sky130_fd_pr__res_high_po w=2.85 l=0.5
 
 * current sink, 300 unit fingers
 XMS    SRC   VBNO  VSSO  VSSO sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=300

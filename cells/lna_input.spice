@@ -28,8 +28,19 @@ XMC    OUT   VCAS  NC    VSS  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
 * At 0.15 um its output conductance rose by half at ff and 85 C, the output
 * pole moved out and the input turned capacitive. At 0.18 um it is a third
 * as large and moves less.
-XMP    OUT   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=280 l=0.18 nf=56
+XMP    OUT   PG    VDDI  VDDI sky130_fd_pr__pfet_01v8 w=280 l=0.18 nf=56
 + ad=40.6  as=42.05 pd=296.24 ps=306.82
+
+* PMOS rail filter, 20 ohm and 20 pF to VSS
+* XMP's source on the die's VDD carried supply ripple straight to OUT. Five
+* 101 ohm units of the kit's 5.73 um width in parallel drop 50 to 100 mV at
+* 2.6 to 5.1 mA, and the MIM holds VDDI to the stage's own ground.
+XRI0   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRI1   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRI2   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRI3   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRI4   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCI    VDDI  VSS              sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Feedback resistor, 430 ohm
 XRF    OUT   RFIN  VSS        sky130_fd_pr__res_high_po w=2.85 l=2.5

@@ -1,5 +1,5 @@
 # ==========================================================================
-# rf.py    Peaks, interpolation, Touchstone and Rollett K
+# rf.py    Peaks, interpolation, Touchstone and stability
 # ==========================================================================
 
 import os
@@ -153,6 +153,34 @@ def mu_min(network, fmin=0.1e9, fmax=10e9):
         mu = (1 - np.abs(s[:, 0, 0]) ** 2) / (np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0]))
                                              + np.abs(s[:, 0, 1] * s[:, 1, 0]))
     return worst(mu, "min")
+
+
+def s22_max(network, fmin=0.1e9, fmax=20e9):
+    """Largest |S22| over the band; at 1 or more the output shows a negative resistance."""
+    inside = _band(network, fmin, fmax)
+    return worst(np.abs(network.s[inside, 1, 1]), "max")
+
+
+def stability(network, fmin=0.1e9, fmax=20e9):
+    """Smallest K, smallest mu and largest |S22| of one two-port over the band."""
+    return rollett_k_min(network, fmin, fmax), mu_min(network, fmin, fmax), s22_max(network, fmin, fmax)
+
+
+def rejection_db(tone, response):
+    """How far a response lies below the tone that caused it, in dB (positive when below)."""
+    tone, response = _magnitude(tone, "tone"), _magnitude(response, "response")
+    if tone == 0:
+        raise ValueError("the tone is zero")
+    if response == 0:
+        raise ValueError("the response is exactly zero, so the tone did not reach the circuit")
+    return float(20.0 * np.log10(tone / response))
+
+
+def _magnitude(value, name):
+    array = finite_array(value, name, complex_allowed=True)
+    if array.size != 1:
+        raise ValueError(f"{name} must be one value, got {array.size}")
+    return float(abs(array[0]))
 
 
 def worst(values, sense):

@@ -225,6 +225,38 @@ class Testbench:
             self.simulator.command("destroy all")
         return k
 
+    def stability_by_code(self, start, stop, per_decade, **parameters):
+        """Smallest K, smallest mu and largest |S22| over start to stop at every
+        code, at the corner, all three from one sp a code."""
+        figures = {}
+        self.at_corner(CODES[0], **parameters)
+        for code in CODES:
+            self.switch_code(code)
+            frequency, s = self.sparameters(start, stop, per_decade, linear=False)
+            figures[code] = rf.stability(rf.two_port(frequency, s), start, stop)
+            self.simulator.command("destroy all")
+        return figures
+
+    def rejection_db(self, source, output, f0, quiet=("v1",)):
+        """How far below a 1 V tone on source the node output lies at f0, in dB.
+
+        The deck holds source at ac 0. It is raised to 1 V and the quiet
+        sources silenced for one AC point, and then all are put back.
+        """
+        run = self.simulator.command
+        quiet = [name for name in quiet if name != source]
+        run(f"alter @{source}[acmag]=1")
+        for name in quiet:
+            run(f"alter @{name}[acmag]=0")
+        try:
+            run(f"ac lin 1 {f0:g} {f0:g}")
+            response = self.simulator.vector(f"v({output})")
+        finally:
+            run(f"alter @{source}[acmag]=0")
+            for name in quiet:
+                run(f"alter @{name}[acmag]=1")
+        return rf.rejection_db(1.0, response)
+
     def impedance(self, probe, plus, minus, start, stop, per_decade, quiet=("v1",)):
         """|Z| between two nodes, driven by a current source of the deck.
 

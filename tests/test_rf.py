@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from lna_measure.rf import db, delta_max, mu_min, peak, read_touchstone, rollett_k_min, two_port, value_at, worst
+from lna_measure.rf import (db, delta_max, mu_min, peak, read_touchstone, rejection_db, rollett_k_min, s22_max,
+                             stability, two_port, value_at, worst)
 
 
 def resonance(frequency, f0, q):
@@ -107,7 +108,31 @@ def test_delta_and_mu_known_two_port(cases, name):
         0.75 / 0.54 if narrow_first else 0.75 / 0.45, rel=1e-9)
 
 
-@pytest.mark.parametrize("measure", [delta_max, mu_min, rollett_k_min])
+# K, mu and |S22| to 20 GHz, from the file's own hand working
+@pytest.mark.parametrize("fmax, expected", [
+    (20e9, (-0.859375, 0.8, 1.05)),
+    (12e9, (0.3125, 0.75 / 0.825, 0.9)),
+    (5e9, (3.0, 0.75 / 0.45, 0.4)),
+])
+def test_stability_to_20_ghz(cases, fmax, expected):
+    network = read_touchstone(cases / "two_port_output_peak.s2p")
+    assert stability(network, 0.1e9, fmax) == pytest.approx(expected, rel=1e-9)
+    assert s22_max(network, 0.1e9, fmax) == pytest.approx(expected[2], rel=1e-9)
+
+
+@pytest.mark.parametrize("s22", [[0.3, -0.95, 0.45j], [0.45j, -0.95, 0.3], [-0.95, 0.3, 0.45j]])
+def test_s22_max_is_a_magnitude_in_any_order(s22):
+    s = {"s_1_1": np.zeros(3), "s_2_1": np.full(3, 2.0), "s_1_2": np.zeros(3), "s_2_2": s22}
+    assert s22_max(two_port([1e9, 2e9, 3e9], s), 1e9, 3e9) == pytest.approx(0.95, rel=1e-12)
+
+
+def test_s22_max_band_edges(cases):
+    network = read_touchstone(cases / "two_port_output_peak.s2p")
+    assert s22_max(network, 18e9, 25e9) == pytest.approx(1.05)
+    assert s22_max(network, 20e9, 25e9) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("measure", [delta_max, mu_min, rollett_k_min, s22_max])
 def test_stability_measures_refuse_empty_band(cases, measure):
     network = read_touchstone(cases / "two_port_low_k_last.s2p")
     with pytest.raises(ValueError, match="no frequency points"):
@@ -194,3 +219,28 @@ def test_two_port_refuses_bad_vectors(change, message):
 def test_two_port_refuses_a_list():
     with pytest.raises(ValueError, match="must map"):
         two_port([1e9, 2e9, 3e9], [np.zeros(3)] * 4)
+
+
+# rejection
+@pytest.mark.parametrize("tone, response, expected", [
+    (1.0, 0.1, 20.0),
+    (1.0, -0.05j, 26.0206),
+    (2.0, 0.1, 26.0206),
+    (1.0, 3.0 + 4.0j, -13.9794),
+    (np.array([1.0]), np.array([0.01 + 0j]), 40.0),
+])
+def test_rejection_db_known_values(tone, response, expected):
+    assert rejection_db(tone, response) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("tone, response, message", [
+    (1.0, float("nan"), "non-finite"),
+    (1.0, [0.1, 0.2], "one value"),
+    (1.0, "loud", "numeric"),
+    (1.0, None, "missing"),
+    (0.0, 0.1, "tone is zero"),
+    (1.0, 0.0, "exactly zero"),
+])
+def test_rejection_db_refuses(tone, response, message):
+    with pytest.raises(ValueError, match=message):
+        rejection_db(tone, response)

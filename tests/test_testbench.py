@@ -500,3 +500,81 @@ def test_ring_ratio_takes_worst_node(tails, expected):
     fake = FakeRinging(tails)
     assert bench(fake).ring_ratio(("x", "out")) == pytest.approx(expected, rel=1e-6)
     assert "save v(x) v(out)" in fake.commands
+
+
+# K, mu and |S22| at every code from one sweep a code
+class FakeOutput(FakeAmplifier):
+    """Matched input, |S12 S21| of 0.5, and |S22| set by the code."""
+
+    def __init__(self, s22_of_code):
+        super().__init__(lambda code: 0.5)
+        self.s22_of_code = s22_of_code
+
+    def vector(self, name):
+        if name == "s_2_2":
+            return np.full(len(self.frequency), self.s22_of_code(self.code), dtype=complex)
+        return super().vector(name)
+
+
+@pytest.mark.parametrize("weak, strong", [(3, 29), (29, 3)])
+def test_stability_by_code_picks_each_worst(weak, strong):
+    fake = FakeOutput(lambda code: 0.9 if code == weak else (0.2 if code == strong else 0.5))
+    figures = bench(fake).stability_by_code(0.1e9, 20e9, 20)
+    assert sorted(figures) == list(range(32))
+    k, mu, s22 = (dict((code, values[index]) for code, values in figures.items()) for index in range(3))
+    assert max(s22, key=s22.get) == weak and s22[weak] == pytest.approx(0.9)
+    assert min(mu, key=mu.get) == weak and mu[weak] == pytest.approx(1 / (0.9 + 0.5))
+    assert min(k, key=k.get) == weak and k[weak] == pytest.approx((1 - 0.81 + 0.5 ** 2) / (2 * 0.5))
+    assert mu[strong] == pytest.approx(1 / (0.2 + 0.5))
+    assert sum(text.startswith("sp dec 20 1e+08 2e+10") for text in fake.commands) == 32
+
+
+def test_stability_by_code_refuses_garbled_vector():
+    fake = FakeOutput(lambda code: float("nan") if code == 17 else 0.5)
+    with pytest.raises(ValueError, match="non-finite"):
+        bench(fake).stability_by_code(0.1e9, 20e9, 20)
+
+
+# supply rejection on a divider with two ripple sources
+RIPPLED = """* rippled divider
+.param code=0 vdd=1.8
+VDD vdd 0 dc 1.8
+VRIP b vdd dc 0 ac 0
+VRIPO c 0 dc 0 ac 0
+R1 b out 900
+R2 out 0 100
+R3 c out 2610
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+R4 p1 out 950
+.end
+"""
+
+
+def divided(top, *others):
+    shunt = 1 / sum(1 / value for value in others)
+    return shunt / (top + shunt)
+
+
+@pytest.fixture
+def rippled(simulator):
+    return loaded(simulator, RIPPLED)
+
+
+@pytest.mark.parametrize("source, expected", [
+    ("vrip", -20 * math.log10(divided(900, 100, 2610, 1000))),
+    ("vripo", -20 * math.log10(divided(2610, 100, 900, 1000))),
+])
+def test_rejection_of_each_source(rippled, source, expected):
+    assert rippled.rejection_db(source, "out", 2.44e9) == pytest.approx(expected, abs=1e-6)
+    assert 20 < expected < 32
+
+
+def test_rejection_puts_the_sources_back(rippled):
+    rippled.rejection_db("vrip", "out", 2.44e9)
+    rippled.simulator.command("ac lin 1 1e9 1e9")
+    assert abs(rippled.simulator.vector("v(out)")[0]) == pytest.approx(divided(1000, 100, 900, 2610), rel=1e-9)
+
+
+def test_rejection_of_a_missing_source(rippled):
+    with pytest.raises(SimulationError):
+        rippled.rejection_db("vnothing", "out", 2.44e9)

@@ -2,7 +2,7 @@
 * package.spice    LNA behind its supply and ground bondwires
 * ==========================================================================
 * The supply source and both 50 ohm ports sit on the board's ground (0).
-* Everything that is on the chip (the pad, the bias reference and the
+* Everything that is on the chip (the pads, the bias reference and the
 * fuse outputs on the trim pins) sits on the die's rails.  V1 carries the
 * kick of the ringdown measurements, as in drive_kick.spice.
 
@@ -21,12 +21,16 @@
 * ---------------------------------------------------------------- board
 VDD    VDD    0      {vdd}
 V1     P1     0      dc 0 ac 1 pulse(0 20m 1n 20p 20p 60p 1) portnum 1 z0 50
-V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
+V2     P2     0      dc 0 ac 0 portnum 2 z0 50
+
+* supply ripple, one source a supply pin, 1 V when the bench alters acmag
+VRIP   BVDD   VDD    dc 0 ac 0
+VRIPO  BVDDO  VDD    dc 0 ac 0
 
 * ---------------------------------------------------------------- bondwires
-LVDD   VDD      WVDD      {supply_nh*1e-9}
+LVDD   BVDD     WVDD      {supply_nh*1e-9}
 RVDD   WVDD     DIE_VDD   {supply_ohm}
-LVDDO  VDD      WVDDO     {supply_nh*1e-9}
+LVDDO  BVDDO    WVDDO     {supply_nh*1e-9}
 RVDDO  WVDDO    DIE_VDDO  {supply_ohm}
 LVSS   DIE_VSS  WVSS      {ground_nh*1e-9}
 RVSS   WVSS     0         {ground_ohm}
@@ -54,9 +58,14 @@ RT1    T1     TRIM1  1k
 RT0    T0     TRIM0  1k
 
 * rail impedance probes, 1 A when the bench alters acmag
-IRAIL  DIE_VSS  DIE_VDD   dc 0 ac 0
+* IRAIL spans the input side's decoupling, IRAILG the rails of the gain
+* stage and the active inductor, IRAILI the input stage's filtered rail.
+IRAIL  DIE_VSSD DIE_VDD   dc 0 ac 0
+IRAILG DIE_VSS  DIE_VDD   dc 0 ac 0
+IRAILI DIE_VSSI XDUT.XIN.XSTAGE.VDDI  dc 0 ac 0
 IRAILO DIE_VSSO DIE_VDDO  dc 0 ac 0
 
-* RF path
+* RF path, each pin behind its own pad and bondwire
 XFIX   P1     RFIN   DIE_VSSI rf_fixture_return
+XFIXO  P2     RFOUT  DIE_VSSO rf_fixture_return
 XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
