@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep curves curve-plots records record-plots clean
+.PHONY: sparam test unit model layout layout-plots signoff pending crossings servo currents package-sweep package-substrate curves curve-plots records record-plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -76,9 +76,14 @@ currents:
 	signoff sim -j 1 --out build/currents benches/crossings.toml lna_currents \
 	  --corner tt,ss_cold,ff_hot,sf_hot,fs_cold
 
-# largest ground wire that keeps K above 1 at tt and ff_hot, outside CI
+# largest ground wire that keeps K above 1 at tt and ff_hot, outside CI,
+# then the package bench with the substrate at 0.1 and 10 times its estimate
 package-sweep: layout
 	signoff sim benches/package_sweep.toml package_sweep --corner tt,ff_hot -j 2
+	$(MAKE) --no-print-directory package-substrate
+
+package-substrate: layout
+	signoff sim benches/package_sweep.toml package --corner tt,ff_hot -j 2 --at substrate_scale=0.1,10
 
 # S21, S11 and NF curves and the trim curve at the locked corners, outside CI.
 # The corners run two at a time whatever -j is given, because the cores are

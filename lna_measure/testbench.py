@@ -51,8 +51,64 @@ def uses_klu(text):
     return any("klu" in words.lower().split() for words in _OPTIONS.findall(text))
 
 
+# A part's .param line may set a default for a parameter that a row's
+# "at" also sets in the header. ngspice keeps the last definition, so the
+# part's assignment is dropped and the run's value stands, as in
+# signoff's own decks.
+_PARAMETER_LINE = re.compile(r"^\s*\.param\b(.*)$", re.IGNORECASE)
+_CONTINUATION = re.compile(r"^\s*\+(.*)$")
+_ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{']+)")
+
+
+def header_parameters(header):
+    """Names set by the header's own .param lines, in lower case."""
+    path = Path(header)
+    if not path.is_file():
+        raise BenchError(f"header {path} is missing")
+    names = set()
+    for line in path.read_text().splitlines():
+        match = _PARAMETER_LINE.match(line)
+        if match:
+            names.update(name.lower() for name, _ in _ASSIGNMENT.findall(match.group(1)))
+    return names
+
+
+def part_lines(text, taken):
+    """A part's lines with the .param assignments of the names in taken left out."""
+    lines, statement = [], None
+    for line in text.splitlines() + [""]:
+        more = _CONTINUATION.match(line)
+        if statement is not None and more:
+            statement.append(line)
+            continue
+        if statement is not None:
+            lines.extend(_parameters_kept(statement, taken))
+            statement = None
+        if _PARAMETER_LINE.match(line):
+            statement = [line]
+        else:
+            lines.append(line)
+    return lines[:-1]
+
+
+def _parameters_kept(statement, taken):
+    """One .param statement (its line and continuations) less the names in taken."""
+    body = " ".join([_PARAMETER_LINE.match(statement[0]).group(1)]
+                    + [_CONTINUATION.match(line).group(1) for line in statement[1:]])
+    assignments = _ASSIGNMENT.findall(body)
+    if "=" in body and not assignments:
+        raise BenchError(f"unreadable .param line: {statement[0].strip()}")
+    kept = [f"{name}={value}" for name, value in assignments if name.lower() not in taken]
+    if len(kept) == len(assignments):
+        return statement
+    if not kept:
+        return [f"* set by the run: {' '.join(line.strip() for line in statement)}"]
+    return [".param " + " ".join(kept)]
+
+
 def netlist(header, cells, parts, root=".", extra=(), klu=True):
     """The whole deck: models and corner, the cells, the solver, then the bench parts."""
+    taken = header_parameters(header)
     lines = ["* LNA testbench", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}"]
     if klu:
         lines.append(SOLVER)
@@ -60,7 +116,7 @@ def netlist(header, cells, parts, root=".", extra=(), klu=True):
         path = Path(root, part)
         if not path.is_file():
             raise BenchError(f"bench part {path} is missing")
-        for line in path.read_text().splitlines():
+        for line in part_lines(path.read_text(), taken):
             words = line.split()
             if words and words[0].lower() == ".include":
                 included = Path(root, words[1].strip("\"'"))

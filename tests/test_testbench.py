@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from lna_measure.ngspice import SimulationError
-from lna_measure.testbench import SOLVER, BenchError, Testbench, netlist, trim_sources, uses_klu
+from lna_measure.testbench import (SOLVER, BenchError, Testbench, header_parameters, netlist, part_lines,
+                                   trim_sources, uses_klu)
 
 # ngspice netlist whose resonance is known for every code
 RESONATOR = """* tuned two-port
@@ -251,22 +252,65 @@ def test_switched_tank_trims_alike_both_ways(simulator):
 
 
 # assembly
-def test_missing_part_fails(tmp_path):
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.temp 27\n.param vdd=1.8\n.param trim_vdd=1.8 substrate_scale=10\n")
+    return path
+
+
+def test_missing_part_fails(tmp_path, header):
     with pytest.raises(BenchError, match="missing"):
-        netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["nothing.spice"], root=tmp_path)
+        netlist(header, tmp_path / "cells.spice", ["nothing.spice"], root=tmp_path)
 
 
-def test_missing_include_fails(tmp_path):
+def test_missing_include_fails(tmp_path, header):
     (tmp_path / "part.spice").write_text(".include gone.spice\n")
     with pytest.raises(BenchError, match="gone.spice"):
+        netlist(header, tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
+
+
+def test_missing_header_fails(tmp_path):
+    (tmp_path / "part.spice").write_text("R1 a 0 1k\n")
+    with pytest.raises(BenchError, match="header"):
         netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
 
 
-def test_netlist_chooses_klu(tmp_path):
+def test_header_parameters_read_every_assignment(header):
+    assert header_parameters(header) == {"vdd", "trim_vdd", "substrate_scale"}
+
+
+def test_run_parameter_replaces_part_default():
+    lines = part_lines(".param substrate_scale=1\nR1 a 0 {100*substrate_scale}\n", {"substrate_scale"})
+    assert lines == ["* set by the run: .param substrate_scale=1", "R1 a 0 {100*substrate_scale}"]
+
+
+def test_part_keeps_other_parameters_of_a_statement():
+    text = ".param ground_nh=0.2 substrate_scale=1\n+ wire_q={2*15}\nR1 a 0 1\n"
+    assert part_lines(text, {"substrate_scale"}) == [".param ground_nh=0.2 wire_q={2*15}", "R1 a 0 1"]
+    assert part_lines(text, {"vdd"}) == text.splitlines()
+
+
+def test_garbled_parameter_line_fails():
+    with pytest.raises(BenchError, match="unreadable"):
+        part_lines(".param = 3\n", {"vdd"})
+
+
+def test_run_parameter_reaches_the_circuit(tmp_path, header, simulator):
+    # 100 ohm times the header's 10, not the part's 1
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "part.spice").write_text(
+        ".param substrate_scale=1\nV1 a 0 dc 1\nR1 a 0 {100*substrate_scale}\n")
+    simulator.load(netlist(header, tmp_path / "cells.spice", ["part.spice"], root=tmp_path, klu=False))
+    simulator.command("op")
+    assert -1 / simulator.vector("v1#branch")[0] == pytest.approx(1000, rel=1e-6)
+
+
+def test_netlist_chooses_klu(tmp_path, header):
     (tmp_path / "part.spice").write_text("R1 a 0 1k\n")
-    text = netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
+    text = netlist(header, tmp_path / "cells.spice", ["part.spice"], root=tmp_path)
     assert SOLVER in text.splitlines() and uses_klu(text)
-    plain = netlist(tmp_path / "header.spice", tmp_path / "cells.spice", ["part.spice"], root=tmp_path, klu=False)
+    plain = netlist(header, tmp_path / "cells.spice", ["part.spice"], root=tmp_path, klu=False)
     assert SOLVER not in plain.splitlines() and not uses_klu(plain)
 
 

@@ -37,6 +37,26 @@ RVSSI  WVSSI    0         {ground_ohm}
 LVSSD  DIE_VSSD WVSSD     {ground_nh*1e-9}
 RVSSD  WVSSD    0         {ground_ohm}
 
+* ---------------------------------------------------------------- substrate
+* The four grounds tap one p-substrate, so these are paths that the
+* bondwires do not show. Each is the p-well's 4.4 kohm/sq (the kit's Magic
+* extraction rules) across the gap between two tap rings, in a floorplan
+* of one 120 um row: lna_input, lna_bias with lna_gain, lna_ai, lna_dac
+* and lna_buffer, 20 um apart, with the VSSD decoupling under the input
+* and gain stages and the VSSO decoupling under the follower. The bulk
+* below the p-well is not in the kit and can only lower them, so the
+* package sweep repeats the bench at 0.1 and 10 times.
+.param substrate_scale=1
+
+* input stage to gain stage, 120 um facing
+RSUBI  DIE_VSS  DIE_VSSI  {733*substrate_scale}
+* DAC to follower, 120 um facing
+RSUBO  DIE_VSS  DIE_VSSO  {733*substrate_scale}
+* gain stage to the decoupling below it, 60 um facing
+RSUBD  DIE_VSS  DIE_VSSD  {1467*substrate_scale}
+* input stage to the decoupling below it, 100 um facing
+RSUBID DIE_VSSI DIE_VSSD  {880*substrate_scale}
+
 * ---------------------------------------------------------------- die
 * bias reference
 XREF   DIE_VDD  DIE_VSS  IBIAS  cgm_reference

@@ -1,0 +1,41 @@
+* ==========================================================================
+* lna_esd.spice    Pin diodes, rail clamps and ground links
+* ==========================================================================
+
+.subckt lna_esd VDD VSS VSSI VSSD VDDO VSSO RFIN RFOUT
+
+* RFIN diodes, one 1 x 50 um strip a side
+* The strip of the kit's sky130_ef_io__analog_minesd_pad, in the 05v5
+* diodes of the 1.8 V core. The five strips a side of its analog ESD pad
+* put 0.44 pF on RFIN against the 0.15 pF share of the input match, and
+* their second harmonic under the transmit tone was 0.62 mA.
+XDIP   RFIN  VDD    sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=102
+XDIN   VSSI  RFIN   sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=102
+
+* RFOUT diodes, one strip a side, on the follower's own rails
+* Kept to RFIN's size because the follower's S22 and the loop through
+* the output's ground above 10 GHz both see their capacitance.
+XDOP   RFOUT VDDO   sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=102
+XDON   VSSO  RFOUT  sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=102
+
+* rail clamps, gate-grounded, 32 fingers of 40.31 um
+* An NMOS and not a reverse diode, because the kit's 05v5 diodes break
+* down near 12 V, well past the thin oxide. Its drain junction takes the
+* other polarity. 1290 um is the width of the NMOS clamp in the kit's
+* 1.8 V ground pad (sky130_fd_io__top_ground_lvc_wpad, 1262 um). The
+* fingers are at the width that the model is characterised for, and m=
+* scales the leakage and capacitance as 32 copies would.
+XCL    VDD   VSS   VSS   VSS  sky130_fd_pr__esd_nfet_01v8 w=40.31 l=0.165 nf=1 m=32
++ ad=80.62 as=11.69 pd=84.62 ps=81.2
+XCLO   VDDO  VSSO  VSSO  VSSO sky130_fd_pr__esd_nfet_01v8 w=40.31 l=0.165 nf=1 m=32
++ ad=80.62 as=11.69 pd=84.62 ps=81.2
+
+* ground links, back-to-back, as sky130_fd_io__gnd2gnd_120x2_lv_isosub
+XGI1   VSS   VSSI   sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+XGI2   VSSI  VSS    sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+XGD1   VSS   VSSD   sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+XGD2   VSSD  VSS    sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+XGO1   VSS   VSSO   sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+XGO2   VSSO  VSS    sky130_fd_pr__diode_pd2nw_05v5 area=90 perim=132
+
+.ends lna_esd
