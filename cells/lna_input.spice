@@ -102,4 +102,21 @@ XMY    SY    SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 XMZ    PGB   SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 + ad=8.12  as=8.12  pd=60.06  ps=60.06
 
+* Start-up
+* The servo also balances with no current: PGB at VDD, SG at VSS and RFIN
+* floating on leakage, where the ESD diodes' leakage left the operating
+* point at tt and -20 C. While SG sits below XSUN's threshold, SU rises and
+* XSU pulls PGB down; once the stage carries current SG is near 0.8 V, and
+* XSUN holds SU within millivolts of VSS, so XSU is off.
+* XSUP, 8 um long: a pull-up of about 3 uA that XSUN overrides at SG of
+* 0.6 V at every corner.
+XSUP   SU    VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XSUN, ten times XSUP's strength at SG of 0.6 V
+XSUN   SU    SG    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+* XSU, about 0.2 mA with SU at VDD, to pull PG down through XRPG quickly
+XSU    PGB   SU    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+
 .ends lna_input_servo

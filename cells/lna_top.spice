@@ -18,6 +18,9 @@ XBUF   VDDO VSSO X RFOUT VBN                       lna_buffer
 XDEC   VDD  VSSD                                   lna_decap
 XDECO  VDDO VSSO                                   lna_decap
 
+* pin diodes, rail clamps and ground links
+XESD   VDD VSS VSSI VSSD VDDO VSSO RFIN RFOUT     lna_esd
+
 * estimated wire loads
 * Routes of 50 to 150 um on metal 2 to 4 at about 0.1 fF/um, with the
 * MIM bottom plates of the couplings on the stage side.
