@@ -9,9 +9,7 @@
 * 0.93 V). The clamps' current is read through VPIN over eight whole
 * cycles after two of settling, and its second harmonic is what the
 * clamps add to the tone at the pad. The conduction current at the
-* tone's peaks is each diode's own at a DC point, not a source's: the
-* kit's diodes carry picohms of series resistance, and a current through
-* it is only as good as the node tolerance.
+* tone's peaks is each diode's own junction current at a DC point.
 
 .include cells/lna_esd.spice
 
@@ -27,7 +25,7 @@ VGND   VSSI   0      0
 VOUT   RFOUT  0      dc 0 ac 0
 VLINK  VSSD   0      dc 0 ac 0
 
-XESD   VDD    0      VSSI   VSSD   VDD    0      RFIN   RFOUT  lna_esd
+XESD   VDD    0      VSSI   VSSD   VDD    0      0      RFIN   RFOUT  lna_esd
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ RAIL_PER_DECADE = 50
 # The package's own ground wire. At any other value the bench measures
 # stability only, because the rows that sweep the ground read nothing else.
 NOMINAL_NH = 0.2
-GROUND_WIRES = ("lvss", "lvssi", "lvssd", "lvsso")
+GROUND_WIRES = ("lvss", "lvssi", "lvssd", "lvsso", "lvssdo")
 
 # rail pairs at the die: figure, probe source, supply node, ground node
 RAILS = (

@@ -14,7 +14,8 @@ XMLB   XB    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20
 * fixed loss share, 370 ohm
 * The triode conductance grows faster with the DAC current than gm does,
 * so a poly share in parallel keeps G/gm near flat over the code range.
-* The two together are sized for G/gm of 1.2 at code 0 at fs, 1.9 V, -20 C.
+* The two together keep G/gm above 1 at code 0 at fs, 1.9 V, -20 C, where
+* it is smallest (design notes, 3.9).
 XRLA   VDD   X     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.1
 XRLB   VDD   XB    VSS   sky130_fd_pr__res_high_po w=2.85 l=2.1
 
@@ -53,8 +54,7 @@ XCPA   X     VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCPB   XB    VSS         sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * tail mirror, 6.8 times the DAC current per side
-* Centres the trim range on the drawn load, so that ss_cold trims below
-* code 28 and ff_hot above code 3.
+* Centres the trim range on the drawn load (design notes, 1.17 and 1.22).
 XMPM   NT    VBPL  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNT   NT    NT    VSS   VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 nf=1

@@ -25,16 +25,15 @@ XMC    OUT   VCAS  NC    VSS  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
 + ad=21.75 as=23.2  pd=158.7  ps=169.28
 
 * Current-reuse PMOS, 0.18 um
-* At 0.15 um its output conductance rose by half at ff and 85 C, the output
-* pole moved out and the input turned capacitive. At 0.18 um it is a third
-* as large and moves less.
+* Not minimum length, because the output conductance at 0.15 um rises by
+* half at ff and 85 C and turns the input capacitive (design notes, 1.19).
 XMP    OUT   PG    VDDI  VDDI sky130_fd_pr__pfet_01v8 w=280 l=0.18 nf=56
 + ad=40.6  as=42.05 pd=296.24 ps=306.82
 
 * PMOS rail filter, 20 ohm and 20 pF to VSS
-* XMP's source on the die's VDD carried supply ripple straight to OUT. Five
-* 101 ohm units of the kit's 5.73 um width in parallel drop 50 to 100 mV at
-* 2.6 to 5.1 mA, and the MIM holds VDDI to the stage's own ground.
+* XMP's source would carry supply ripple straight to OUT. Five 101 ohm
+* units of the kit's 5.73 um width in parallel drop 50 to 100 mV at 2.6 to
+* 5.1 mA, and the MIM holds VDDI to the stage's own ground.
 XRI0   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRI1   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRI2   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
@@ -104,8 +103,8 @@ XMZ    PGB   SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 
 * Start-up
 * The servo also balances with no current: PGB at VDD, SG at VSS and RFIN
-* floating on leakage, where the ESD diodes' leakage left the operating
-* point at tt and -20 C. While SG sits below XSUN's threshold, SU rises and
+* floating on leakage, a state the ESD diodes' leakage can select (design
+* notes, 1.21). While SG sits below XSUN's threshold, SU rises and
 * XSU pulls PGB down; once the stage carries current SG is near 0.8 V, and
 * XSUN holds SU within millivolts of VSS, so XSU is off.
 * XSUP, 8 um long: a pull-up of about 3 uA that XSUN overrides at SG of

@@ -15,11 +15,16 @@ stage drives node X through a 2 pF MIM. X is loaded by a grounded gyrator
 active inductor: a cross-coupled NMOS pair stacked on an equal sense pair,
 whose gates are cross-coupled from the source nodes, with triode PMOS and
 res_high_po loss resistors at the drains. A 5-bit DAC steers (24 + 2 code)
-units of 3 uA into the PMOS diode that makes VBPL. VBPL is the gate of the
+units of 4 uA, mirrored from their own bias leg (lna_trim_bias), into
+the PMOS diode that makes VBPL. VBPL is the gate of the
 loss PMOS, and a mirror from it sets the pairs' tail current, so gm and
 loss follow one current and the resonance follows the code. An NMOS source
-follower on its own rails VDDO and VSSO drives RFOUT through 10 pF, and
-each rail pair carries a damped decoupling block, lna_decap.
+follower on its own rails VDDO and VSSO drives RFOUT through 10 pF. The
+input stage has a ground of its own (VSSI) and its PMOS a filtered rail
+inside the block. VDD and VDDO each carry a damped decoupling block,
+lna_decap, that returns on its own ground pin VSSD. lna_esd puts kit
+diodes on RFIN and RFOUT, a clamp across each rail pair and back-to-back
+diodes between the grounds (section 6).
 
 The trim code is the one whose S21 peak lies nearest 2.44 GHz at 1.8 V and
 27 C, and of two equal codes the lower. It is chosen once for each die and
@@ -41,6 +46,13 @@ The pins of lna_top are listed in this table.
      - supply, ground
      - the follower's own rails, bonded apart from VDD and VSS and joined
        to them only on the board (section 6)
+   * - VSSI
+     - ground
+     - the input stage's own ground, to which RFIN is referred
+   * - VSSD
+     - ground
+     - return of both decoupling blocks, so that supply ripple current
+       lifts neither VSSI, VSS nor VSSO
    * - RFIN
      - input
      - from the pad, DC level set by the input stage, DC-blocked on the board
@@ -79,12 +91,12 @@ The figures are for the conditions in this table.
        supply ramp and .op of the reference with lna_bias at 30 points,
        schematic, design note 2.3)
    * - Supply and ground
-     - ideal, with VDDO tied to VDD and VSSO to VSS, for the rows of
-       section 3; through the bondwires of section 6 for its rows
+     - ideal, with VDDO tied to VDD and every ground to VSS, for the rows
+       of section 3; through the bondwires of section 6 for its rows
    * - Package (section 6)
-     - each of VDD, VSS, VDDO and VSSO through its own bondwire, the
-       supplies at 1 nH and the grounds at 0.2 nH, Q of 30; K stays above
-       1 up to 0.3 nH a ground wire at tt and 0.2 nH at ff_hot
+     - each supply and ground pin and RFOUT through its own bondwire, the
+       supplies and RFOUT at 1 nH and the grounds at 0.2 nH (and 0.5 nH
+       for the stability rows), Q of 30
    * - Process corners
      - tt; ss with R and C high, -20 C; ff with R and C low, 85 C; sf, 85 C;
        fs, -20 C (locked in signoff/corners.toml). Crossings of the
@@ -394,45 +406,49 @@ the reference included. The power row of section 3 is judged at tt only.
 6. Supply, ground and package
 =============================
 
-The follower of lna_buffer has its own supply VDDO and ground VSSO, while
-VDD and VSS feed the bias, the input and gain stages, the active inductor
-and the DAC. The two pairs must be bonded apart and are joined only on the
-board, so the return current of the 50 ohm load never crosses the input
-side's wires. The follower's current sink takes VBN through 10 kohm and is
-bypassed by 1 pF to VSSO, so its gate-source capacitance returns to VSSO.
+The LNA has five ground pins and two supplies. VDD and VSS feed the bias,
+the gain stage, the active inductor and the DAC. The input stage has its
+own ground VSSI, to which RFIN is referred, and its PMOS sits on a rail
+VDDI behind 20 ohm with 20 pF to VSSI. The follower has its own rails
+VDDO and VSSO, with a 20 pF bypass behind 2 ohm between them. Each supply
+carries one lna_decap, whose return has a pin of its own: VSSD for VDD
+and VSSDO for VDDO. A supply ripple's current then crosses neither the
+input side's ground nor VSSO, and the two sides share no return. Every
+ground must be bonded apart and joined only on the board. lna_esd joins
+them on the die through back-to-back diodes (section 6.1).
 
-Each rail pair carries one lna_decap. Its undamped part is a 20 pF MIM.
-Its damped part is 200 pF of NMOS capacitance in inversion behind 3.2 ohm
-of res_high_po, about the characteristic impedance of the 1.2 nH loop
-formed by a supply and a ground wire. lna_decap and lna_buffer are not
-drawn yet.
+Each lna_decap has an undamped 20 pF MIM and 200 pF of NMOS capacitance
+in inversion behind 3.2 ohm of res_high_po, about the characteristic
+impedance of the loop of a supply wire and a ground wire. Only lna_ai
+and lna_dac are drawn so far (section 7).
 
 The package testbench places the wires in this table, each with Q of 30
 at 2.44 GHz. The supply source and both 50 ohm ports are on the board's
-ground. The pad's capacitance, the bias reference and the trim pins are on
-the die's rails, and the trim is run again with the package in place.
+ground. Each pad's capacitance returns to its die ground (RFIN's to VSSI,
+RFOUT's to VSSO). The bias reference and the trim pins are on the die's
+rails, and the trim is run again with the package in place. Resistors
+between the ground taps stand for the shared p-substrate, estimated
+beside each element from a floorplan sketch and the p-well's sheet
+resistance (733 to 1467 ohm).
 
 .. list-table::
    :header-rows: 1
 
    * - Wire
      - Inductance
-     - Series resistance
    * - VDD, VDDO, each
      - 1 nH
-     - 0.511 ohm
-   * - VSS, VSSO, each
-     - 0.2 nH
-     - 0.102 ohm
-   * - RFIN
+   * - VSS, VSSI, VSSD, VSSO, VSSDO, each
+     - 0.2 nH, and 0.5 nH in a second run of the stability rows
+   * - RFIN, RFOUT, each, with the kit's pad (1.061 pF)
      - 1 nH
-     - 0.511 ohm
 
 The figures of the package testbench at the five corners are listed
-below, each at the corner's own supply and temperature, from the same run
-of signoff/lna.toml (bench package, lna_ai and lna_dac extracted). The
-rail impedance is the largest magnitude seen between the die's rails from
-0.1 to 10 GHz, at the held code.
+below, each at the corner's own supply and temperature. They come from
+``signoff sim signoff/lna.toml package --corner C --at ground_nh=G`` run
+on 2026-12-25 with lna_ai and lna_dac extracted and the other blocks
+from their schematics. The rail impedance is the largest magnitude
+between the die's rails from 0.1 to 10 GHz, at the held code.
 
 .. list-table::
    :header-rows: 1
@@ -444,96 +460,147 @@ rail impedance is the largest magnitude seen between the die's rails from
      - ff_hot
      - sf_hot
      - fs_cold
-   * - Rollett K, every code
+   * - Rollett K, 0.1 to 20 GHz, every code, 0.2 nH
      - above 1
-     - 3.00
-     - 3.96
-     - 2.35
-     - 3.29
-     - 2.61
+     - 3.75
+     - 4.00
+     - 3.51
+     - 2.97
+     - 4.86
+   * - mu, same span, 0.2 nH
+     - above 1
+     - 1.015
+     - 1.015
+     - 1.014
+     - 1.016
+     - 1.013
+   * - Largest abs(S22), same span, 0.2 nH
+     - below 1
+     - 0.985
+     - 0.985
+     - 0.986
+     - 0.984
+     - 0.987
+   * - Rollett K, every code, 0.5 nH
+     - above 1
+     - 1.49
+     - 1.49
+     - 1.48
+     - 1.38
+     - 1.63
+   * - mu, every code, 0.5 nH
+     - above 1
+     - 1.031
+     - 1.034
+     - 1.028
+     - 1.033
+     - 1.028
+   * - Largest abs(S22), 0.5 nH
+     - below 1
+     - 0.968
+     - 0.966
+     - 0.970
+     - 0.965
+     - 0.971
    * - S21 at 2.44 GHz
      - 11 dB min
-     - 19.42
-     - 19.82
-     - 17.19
-     - 17.65
-     - 20.75
+     - 16.47
+     - 16.09
+     - 14.56
+     - 15.12
+     - 17.13
    * - S11 at 2.44 GHz
      - -7 dB max
-     - -16.16
-     - -13.18
-     - -13.14
-     - -14.51
-     - -18.37
+     - -17.96
+     - -13.95
+     - -14.19
+     - -15.74
+     - -20.20
    * - Noise figure
      - 6.5 dB max
-     - 4.83
-     - 4.52
-     - 5.43
-     - 5.56
-     - 4.18
-   * - Peak offset at the trim point
-     - 40 MHz max
-     - 12.0
-     - 5.4
-     - 10.1
-     - 10.0
-     - 10.0
+     - 5.14
+     - 4.85
+     - 5.79
+     - 5.89
+     - 4.47
+   * - Peak offset at the trim point (MHz)
+     - 40 max
+     - 10.4
+     - 3.8
+     - 14.4
+     - 10.9
+     - 0.1
    * - Trim code
-     -
+     - 
      - 14
-     - 23
-     - 8
-     - 14
-     - 15
+     - 24
+     - 7
+     - 12
+     - 16
    * - Codes to spare
      - 3 min
      - 14
-     - 8
-     - 8
-     - 14
+     - 7
+     - 7
+     - 12
      - 15
    * - Ring ratio, held code
      - 0.1 max
      - 0.0011
-     - 0.0021
+     - 0.0016
      - 0.0006
      - 0.0013
-     - 0.0008
-   * - Rail impedance, VDD to VSS
-     -
-     - 2.99 ohm
-     - 3.21 ohm
-     - 2.83 ohm
-     - 3.03 ohm
-     - 2.96 ohm
-   * - Rail impedance, VDDO to VSSO
-     -
-     - 3.32 ohm
-     - 3.58 ohm
-     - 3.14 ohm
-     - 3.35 ohm
-     - 3.30 ohm
+     - 0.0010
+   * - 1 V on the board's VDD, at RFOUT (dB down)
+     - 20 min
+     - 28.4
+     - 30.9
+     - 29.2
+     - 31.4
+     - 26.1
+   * - 1 V on the board's VDDO, at RFOUT (dB down)
+     - 20 min
+     - 24.9
+     - 25.2
+     - 24.9
+     - 25.3
+     - 24.8
+   * - Rail impedance, VDD to VSSD (ohm)
+     - 
+     - 3.02
+     - 3.22
+     - 2.89
+     - 3.05
+     - 2.99
+   * - Rail impedance, VDDO to VSSO (ohm)
+     - 
+     - 4.82
+     - 4.25
+     - 5.68
+     - 4.79
+     - 4.84
 
-The rail impedance peaks between 0.46 and 0.69 GHz. The package trims one
-to four codes lower than the ideal supply (section 4), because the
-inductive rails tilt the broad response of the active inductor (design
-note 4.3). K is smallest at code 31 at every corner.
+K, mu and abs(S22) are worst at code 0 at every corner. mu stays within
+a few percent of 1 at the low end of the sweep, where the output's DC
+blocks make abs(S22) approach 1. The rail impedance of VDD peaks between
+0.44 and 0.63 GHz and that of VDDO near 2.1 GHz.
 
-The ground wires set the stability margin in the package. ``make
-package-sweep`` (benches/package_sweep.toml, lna_ai and lna_dac
-extracted, run on these circuits and layouts on 2026-12-24) steps VSS
-and VSSO together in 0.1 nH
-steps and bisects for the largest at which K stays above 1 at every code
-from 0.1 to 10 GHz. That is 0.3 nH at tt (K 1.44, and 0.64 at 0.4 nH) and
-0.2 nH at ff_hot (K 2.35, and 0.83 at 0.3 nH), each ground wire. So each
-ground must be bonded with 0.2 nH or less, which takes several wires or
-down-bonds in parallel. K is smallest at code 31 and at 10 GHz, the top
-of the specification's band, and was not simulated above it. The VSS
-wire matters most: at ff_hot with one wire at 0.3 nH and the other at
-0.2 nH, K is 1.16 with VSS at 0.3 nH and 1.92 with VSSO at 0.3 nH (a
-scratch run of the package testbench at code 31, not part of the
-sweep).
+PACKAGE_SWEEP
+
+6.1 ESD
+-------
+
+lna_esd places one 1 by 50 um strip of the kit's 05v5 diodes from RFIN
+to VDD and to VSSI, and one from RFOUT to VDDO and to VSSO. A
+gate-grounded clamp of the kit's ESD NMOS (32 fingers of 40.31 um)
+spans each rail pair, VDD to VSS and VDDO to VSSO. Back-to-back diodes
+join VSSI, VSSD and VSSO to VSS and VSSDO to VSSO. A 23 kohm resistor
+holds RFOUT's pad at VSSO between the board's DC block and the on-chip
+coupling. The sizes follow the kit's own analog and ground pads. Nothing
+here simulates ESD, so the 2 kV HBM target is not shown. The scheme's
+capacitance is in every testbench, since the leaf sits in lna_top.
+
+ESD_FIGURES
 
 7. Layout
 =========
@@ -661,12 +728,13 @@ every row of section 3 is simulated with it.
 Every DC path of the drawn cells is held within the kit's average current
 density at 90 C (the technology LEF, sky130_fd_sc_hd__nom.tlef), as this
 table shows. The currents are the schematic's operating point at ff_hot
-(1.9 V, 85 C) and code 31, the corner and code that draw the most, by
-``signoff sim layout/branch_currents.toml branches --corner ff_hot -j 1``
-(``make layout-currents``). At code 0 the DAC dumps the current of its
-switched-off units to VDD, which leaves its supply current at 0.36 mA.
-The LEF gives no figure for licon and li. Each licon of a device column
-carries 0.02 mA or less.
+(1.9 V, 85 C) and code 31, the corner and code that draw the most, with
+the DAC on lna_trim_bias as in lna_top, by ``signoff sim
+layout/branch_currents.toml branches --corner ff_hot -j 1`` (``make
+layout-currents``) run on 2026-12-25. The DAC draws 0.46 mA from VDD at
+every code, because it dumps the current of its switched-off units to
+VDD. The LEF gives no figure for licon and li. Each licon of a device
+column carries 0.03 mA or less.
 
 .. list-table::
    :header-rows: 1
@@ -679,106 +747,106 @@ carries 0.02 mA or less.
      - Use
    * - lna_ai
      - VDD rail to the PMOS row, each end of the riser
-     - 3.28 mA
-     - 8 via3
-     - 3.84 mA
-     - 85 %
+     - 4.06 mA
+     - 12 via3
+     - 5.76 mA
+     - 70 %
    * - lna_ai
      - VDD riser, 1.6 um of metal 4
-     - 3.28 mA
+     - 4.06 mA
      - -
      - 10.9 mA
-     - 30 %
+     - 37 %
    * - lna_ai
-     - VDD rail, 1.0 um of metal 3
-     - 4.30 mA
+     - VDD rail, 1.4 um of metal 3
+     - 5.17 mA
      - -
-     - 6.8 mA
-     - 63 %
+     - 9.52 mA
+     - 54 %
    * - lna_ai
      - PMOS source or drain column, two fingers
-     - 0.15 mA
+     - 0.19 mA
      - 1 via2
      - 0.48 mA
-     - 31 %
+     - 39 %
    * - lna_ai
      - PMOS row's X or XB bus to its riser
-     - 1.49 mA
+     - 1.84 mA
      - 4 via3
      - 1.92 mA
-     - 77 %
+     - 96 %
    * - lna_ai
      - X or XB riser to the NMOS row
-     - 2.00 mA
+     - 2.40 mA
      - 6 via3
      - 2.88 mA
-     - 69 %
+     - 83 %
    * - lna_ai
      - NMOS drain or source column, one finger
-     - 0.33 mA
+     - 0.40 mA
      - 1 via2
      - 0.48 mA
-     - 69 %
+     - 83 %
    * - lna_ai
      - NMOS VSS bus to a VSS vertical, vertical to the VSS rail
-     - 2.30 mA
+     - 2.77 mA
      - 6 via3
      - 2.88 mA
-     - 80 %
+     - 96 %
    * - lna_ai
      - VSS rail, 1.0 um of metal 3
-     - 4.30 mA
+     - 5.17 mA
      - -
      - 6.8 mA
-     - 63 %
+     - 76 %
    * - lna_ai
      - loss resistor head, each level of via1 to via3
-     - 0.51 mA
+     - 0.55 mA
      - 9 a level
      - 2.61 mA (via1)
-     - 20 %
+     - 21 %
    * - lna_ai
      - loss resistor to the VDD rail
-     - 0.51 mA
+     - 0.55 mA
      - 4 via3
      - 1.92 mA
-     - 27 %
+     - 29 %
    * - lna_ai
      - tail mirror, XMPM to XMNT and XMNT to the VSS vertical
-     - 0.31 mA
+     - 0.38 mA
      - 1 via2 or via3, 2 via1
      - 0.48 mA, 0.58 mA
-     - 64 %, 53 %
+     - 78 %, 65 %
    * - lna_dac
      - VBPL diode XMPD, each finger's column
-     - 0.17 mA
+     - 0.22 mA
      - 1 via1, 1 via2
      - 0.29 mA, 0.48 mA
-     - 59 %, 36 %
+     - 75 %, 45 %
    * - lna_dac
      - VBPL bus to its trunk
-     - 0.34 mA
+     - 0.43 mA
      - 1 via3
      - 0.48 mA
-     - 71 %
+     - 90 %
    * - lna_dac
      - VDD strap to the bias row
-     - 0.36 mA
+     - 0.46 mA
      - 1 via2
      - 0.48 mA
-     - 75 %
+     - 96 %
    * - lna_dac
      - unit rail to its strap, two rows of 10 units
-     - 0.08 mA
+     - 0.10 mA
      - 1 via1
      - 0.29 mA
-     - 27 %
+     - 35 %
    * - lna_dac
      - VDD and VSS straps, 0.8 um of metal 2
-     - 0.36 mA
+     - 0.46 mA
      - -
      - 2.24 mA
-     - 16 %
+     - 21 %
 
 The series resistance of the active inductor's loss path and its effect
 on G/gm are estimated in design note 3.8.
@@ -799,7 +867,7 @@ on G/gm are estimated in design note 3.8.
   (design note 2.12).
 - The active inductor's loaded Q at X is 0.5 to 1.2 over the corners and
   codes (the lna_ai block bench, doc/crossings.rst), not the 3 planned,
-  because G/gm must stay at 1.2 or more at fs and -20 C. The S21 peak is
+  because G/gm must stay above 1 at fs and -20 C (design note 3.9). The S21 peak is
   therefore broad.
 - The loss PMOS kept 0.09 to 0.15 V of Vov - VSD at code 0, short of the
   0.2 V planned, on the schematic of the first landing (design note
@@ -808,12 +876,15 @@ on G/gm are estimated in design note 3.8.
 - lna_gain runs 2.4 mA instead of the 1.2 mA planned, and the input
   stage's current follows the process and temperature from 2.63 to
   5.11 mA (section 5).
-- lna_buffer and lna_decap are not drawn. On the die VSS and VSSO share
-  the p-substrate, and 5 ohm between them in the package testbench
-  brought K at ff_hot down to 1.03 on the schematic (design note 4.4).
-- RFOUT reaches its port with no bondwire in the package testbench.
-- Each ground wire must stay at 0.2 nH or less for K above 1 at ff_hot
-  (section 6).
+- Only lna_ai and lna_dac are drawn. The substrate between the ground
+  taps is a floorplan estimate in the package testbench (section 6), not
+  an extraction.
+- mu in the package stays within a few percent of 1 at the low end of the
+  sweep, where the output's DC blocks make abs(S22) approach 1.
+- Nothing here simulates ESD (section 6.1).
+- The trim is read from the S21 peak, which a tester cannot find to the
+  accuracy that the peak offset needs, and the LNA has no power-down or
+  low-gain mode yet.
 - The behavioural model compresses 2.0 dB later than the transistors at
   tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
   model picks one code lower at four corners (doc/model.rst, section 3).

@@ -191,6 +191,53 @@ the eight crossings the loop gain at DC is 22.8 to 31.0 dB, the unity-gain
 frequency 21 to 41 MHz, the phase margin 82 to 104 degrees and the gain
 margin 15.5 dB or more, so no change to the loop was needed.
 
+1.21 Servo found its zero-current state
+---------------------------------------
+With the ESD leaf in lna_top, sparam at tt and -20 C (1.8 V) found the
+servo's second operating point: no current in the stage, RFIN at
+-0.045 V and PGB at 1.28 V, so S21 read -10.78 dB, S11 -0.99 dB and NF
+26.1 dB, and the ring transient stopped with "timestep too small" on the
+RFIN diode. The constant-gm servo has that state whenever both its
+mirrors start dry, and the diodes' leakage was enough to choose it.
+lna_input_servo now has a start-up path: while SG sits below threshold a
+weak PMOS pull-up (XSUP) lifts SU and XSU pulls PGB down; once the stage
+carries current SG is near 0.8 V, XSUN holds SU at VSS and XSU is off. The same run
+then trims to code 18 with the peak 1.574 MHz off, S21 19.138 dB, S11
+-15.975 dB, NF 4.546 dB and a ring ratio of 0.00070 (sparam, tt, -20 C,
+schematic with the extracted core).
+
+1.22 Trim range short at ss in the package
+-------------------------------------------
+With RFOUT's pad and bondwire in the package testbench, the follower's
+gate stopper, the input stage's rail filter and the ESD leaf, the S21
+peak at the trim point fell by 70 to 130 MHz at a given code. The
+package testbench at ss_cold then trimmed to code 31, 44.1 MHz off, with
+no code in reserve (peak 2.396 GHz at code 31), tt to code 22 and ff_hot
+to 12. On the specification's fixture ss_cold trimmed to 30, one code
+from the end (``signoff sim signoff/lna.toml package`` and ``sparam``,
+lna_ai and lna_dac extracted). On a hand deck of the package testbench
+at ss (peak on a 5 MHz grid) each of these raised the peak at code 31 by
+30 to 40 MHz on its own: RFOUT without its bondwire, no gate stopper, no
+ESD leaf, a follower of 60 um instead of 100 um (S21 1 dB lower), and
+the DAC's unit current raised by 7/6 or 8/7. The follower is now 60 um
+wide, and the DAC's unit sources mirror a leg of their own,
+lna_trim_bias, instead of VBN. At 7/6 of VBN's current density ss_cold
+trimmed to code 28 with exactly three codes in reserve, and at 4/3 (4 uA
+a unit) to 24 with seven, with tt at 14 and ff_hot at 7 (package
+testbench, with the output decoupling of note 4.9). The drawn lna_ai and
+lna_dac keep their schematics. The active inductor's block bench drives
+the DAC from lna_trim_bias, as lna_top does, and the DAC's own block
+bench (dac_step) still from VBN. At ff_hot and code 31
+the larger DAC current raises the active inductor's branch currents by
+about a quarter (loss PMOS 1.84 mA, each side 2.40 mA, 5.17 mA from VDD,
+``signoff sim layout/branch_currents.toml branches --corner ff_hot``), so
+the layout script's currents were raised to match. The VDD riser's ends
+then needed 9 via3 each against 8: they are now 12, three rows of four,
+the lower array raised 0.15 um off the bus onto the riser and the VDD rail
+widened to 1.4 um, after a row of five and an array on the bus's centre
+broke the metal-3 and metal-4 spacing rules. DRC and LVS of lna_ai and
+lna_dac are clean.
+
 2. Benches
 ==========
 
@@ -659,6 +706,63 @@ ff_hot``, 0.1 to 10 GHz) the new pins gave trim code 10, a peak offset of
 9.2 MHz, K of 126, S21 16.71 dB, S11 -13.83 dB and NF 5.48 dB, against
 code 8, 10.1 MHz, K 2.35, 17.19 dB, -13.14 dB and 5.43 dB before.
 
+4.7 Negative output resistance above 10 GHz
+-------------------------------------------
+With the pins of note 4.6 and every ground wire at 0.5 nH, K still fell
+to -0.205 to -0.252 near 18.8 GHz and abs(S22) reached 1.004, and the
+review of the landed design read K of -0.28 (tt) and -0.41 (ff_hot) near
+15 GHz with abs(S22) of 1.24 to 1.31. With its gate held at X, the
+follower is a common-gate stage from RFOUT to VDDO, and the bondwires of
+VDDO and VSSO with the sink's and the pad's capacitance close a loop that
+shows a negative resistance at RFOUT from 8 to 20 GHz. Two changes went
+in together: the package testbench now puts RFOUT behind its own pad and
+bondwire, as RFIN is, and lna_buffer has a gate stopper of about 200 ohm
+(XRG), which lets the gate follow the source through Cgs above about
+7 GHz. The figures between the two changes were not kept. With both, and
+the ESD leaf of section 6 in place, the package testbench reads K of
+3.174 and 3.079, mu of 1.025 and 1.025 and abs(S22) of 0.975 and 0.975
+at 0.2 nH (tt and ff_hot), and K of 1.547, mu of 1.032 and abs(S22) of
+0.957 at 0.5 nH at ff_hot, all over 0.1 to 20 GHz at every code
+(``signoff sim signoff/lna.toml package --corner C --at ground_nh=G``,
+lna_ai and lna_dac extracted). mu sits within 3 % of 1 at every point
+run; its smallest value is at code 0 and at the low end of the sweep,
+where abs(S22) is largest.
+
+4.8 Supply ripple through the current-reuse PMOS
+------------------------------------------------
+With VSSI and VSSD (note 4.6) the ground no longer carried the ripple,
+but a 1 V tone at 2.44 GHz on the board's VDD still reached RFOUT only
+13.63 dB down, because XMP has its source on the die's VDD and carries
+the ripple straight to OUT. XMP now sits on VDDI, behind 20 ohm (five
+units of res_high_po in parallel) with a 20 pF MIM to the stage's own
+ground. The drop is 50 to 100 mV at 2.6 to 5.1 mA. The package testbench
+then reads 27.761 dB at tt and 27.852 dB at ff_hot on VDD, and 20.468 and
+21.443 dB on VDDO, where the follower's drain and the VDDO wire set the
+figure (``signoff sim signoff/lna.toml package``, 0.2 nH).
+
+4.9 Output ripple through VSSO
+------------------------------
+With the follower and its decoupling on VDDO and VSSO, a 1 V tone on the
+board's VDDO reached RFOUT 19.69 dB down at ss_cold (code 28), 20.47 dB
+at tt and 21.44 dB at ff_hot, against the row's 20 dB (package
+testbench). A 10 ohm and 20 pF filter on the follower's drain gave
+19.51 dB and 10 ohm ahead of the decoupling 19.07 dB, while an ideal
+VSSO wire gave 41.06 dB: the tone's current through the VDDO wire into
+lna_decap returned through the VSSO wire, and VSSO, to which the pad,
+the follower's body and its sink are referred, moved against the board.
+Returning the output's decoupling on VSSD, beside the input side's, gave
+26.3 dB but coupled the follower's supply current into the input side's
+decoupling, and with 0.5 nH grounds K fell to 0.805 near 2.5 GHz at
+fs_cold, code 7. On a ground pin of its own (VSSDO) the tone read
+42.3 dB, but the follower's RF current then looped through two ground
+wires and the S21 peak at code 31 fell to 2.415 GHz at ss. A 10 pF MIM
+from VDDO to VSSO gave the follower a short loop back but rang with the
+VDDO wire (17.7 dB, and a trim 33.7 MHz off). The design now has the
+decoupling on VSSDO and a 20 pF MIM behind 2 ohm of poly from VDDO to
+VSSO inside lna_buffer: 25.24 dB at ss_cold, with the peak at code 28
+back at 2.450 GHz (hand deck of the package testbench at ss, 1.7 V,
+-20 C, before the DAC change of note 1.22).
+
 5. Behavioural model
 ====================
 
@@ -692,3 +796,37 @@ the transistors' -25.46 dBm (``make records`` and ``make signoff`` of
 the model has no limit on that swing. No fix was tried. The datasheet
 quotes the transistors' figure, and doc/model.rst says that the model's
 compression curve must not stand in for the p1db bench.
+
+6. ESD and substrate
+====================
+
+6.1 Diodes' nanohm series resistance
+------------------------------------
+With lna_esd in lna_top, the package testbench at tt and 0.2 nH found no
+operating point at code 20 ("singular matrix" at a node of the DAC's off
+switches, then "Transient op failed" with trouble at XDOP); the same
+code converged with any one of the RFOUT diode, the ground links or the
+clamps removed. Given 1000 Newton iterations it failed at code 9 instead,
+and where it converged the ring ratio read 0.300 against the row's 0.1:
+after 12 ns the timestep fell to 1e-14 s and RFOUT jumped by up to 1 mV
+(tt, code 21, schematic with the extracted core). With RFIN's two diodes
+left out the ring ratio read 0.0002. The kit's plain 05v5 diodes carry a
+series resistance of 600 or 981 picohm, so each diode adds an internal
+node joined to its pin by about 1e9 S, which ill-conditions the matrix
+of the whole chain. Each diode of lna_esd now passes rs_int=0, as the
+kit's own ESD wrappers do. All 32 codes then converge with ngspice's
+default iterations at tt, ff_hot and ss_cold (hand deck of the package
+testbench), and ``signoff sim signoff/lna.toml package --corner tt --at
+ground_nh=0.2`` trims to code 22, 4.67 MHz off, with S21 17.426 dB, S11
+-17.933 dB, NF 5.133 dB and a ring ratio of 0.00114. The kit's _esd
+wrappers themselves (the same junction at 1.54 times the area behind
+1.1 ohm) were tried first: the chain ran, with S21 0.27 dB lower and NF
+0.06 dB higher at tt, but the transmit bench's transient stopped with
+"timestep too small" at the wrapper's inner node.
+
+6.2 RFOUT's pad floated between two DC blocks
+---------------------------------------------
+The board's DC block and XCO leave RFOUT's pad with no DC path, so the
+diodes' leakage alone set its level: 0 to 0.86 V in the runs of note 6.1,
+depending on the diode model. XRB, 23 kohm to VSSO in lna_esd, now holds
+it at VSSO.

@@ -250,3 +250,123 @@ bench) was read against the built cells. The findings are listed below.
        the settling after power-up from 1.6 to 3.4 us at tt.
      - package bench, package_rollett_k from 0.1 to 10 GHz at every
        corner
+
+4. Review of the landed design and of the plan's section 9
+==========================================================
+
+The landed design was read with the package testbench taken to 20 GHz,
+and the plan's section 9 and its work items by hand estimate. The
+findings are listed below with their state in this design. Rows marked
+open belong to the modes (power-down, the shared pad, the low-gain step
+and the tester's trim) or to the drawing of every leaf, and are not built
+yet; signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every current-carrying via of the drawn lna_ai was single, 2 to 5
+       times over the kit's current density at 90 C, with about 11 ohm of
+       via stack in series with each loss resistor.
+     - electromigration, eats the loss margin
+     - Via arrays sized from each branch's current in the layout script,
+       count and current beside each via; the loss path's resistance
+       counted by hand and G/gm at code 0, fs_cold shown with it (design
+       notes, 3.7 to 3.9). G/gm is 1.158 on the drawn cell against the
+       plan's 1.2; that shortfall stays open.
+     - tests/test_layout_vias.py, DRC and LVS of signoff/lna_core.toml,
+       the datasheet's current-density table, ai_ringdown
+   * - L2
+     - In the package K fell below 1 above 15 GHz (0.041 at ff_hot, 0.2 nH
+       grounds) and to -0.41 with 0.5 nH grounds, abs(S22) up to 1.31.
+     - may oscillate
+     - lna_input on its own ground VSSI and the decoupling on VSSD (design
+       notes, 4.6); RFOUT behind its own pad and bondwire in the package
+       testbench; a gate stopper on the follower (4.7).
+     - package rows K, mu and abs(S22) from 0.1 to 20 GHz at every code
+       and corner, at 0.2 nH and 0.5 nH; make package-sweep
+   * - L3
+     - RFIN reached XMN's thin-oxide gate with no clamp; nothing joined
+       VSS, VSSO and the IO ground.
+     - fails ESD qualification
+     - lna_esd in lna_top: kit diodes from RFIN and RFOUT to their rails,
+       a clamp across each rail pair, back-to-back ground links. Nothing
+       here simulates ESD.
+     - every row (the leaf is in lna_top); benches/esd.toml, esd_transmit
+   * - L4
+     - A tester's 0.05 dB repeatability or 0.1 dB/GHz of fixture tilt moves
+       the apparent flat S21 peak by about 80 MHz.
+     - untestable trim
+     - Open, with the modes: a trim figure that a tester reads well and a
+       seeded trim row.
+     - not built
+   * - N1
+     - A deep n-well does not separate VSSO from VSS at 7 to 20 GHz.
+     - risks K in the package
+     - No deep n-well. The package testbench carries the substrate
+       resistance between the ground taps, from a floorplan estimate
+       beside each element.
+     - make package-substrate (0.1 and 10 times the estimate)
+   * - N2
+     - The constant-gm servo parked with EN low can't restart within 2 us.
+     - blocks wake-up
+     - Open, with the modes. A start-up path on PGB is in lna_input_servo
+       (design notes, 1.21); its release by EN is not built.
+     - not built (wake-up row)
+   * - N3
+     - With EN low, XCC and XRF still tie the stage to the pad.
+     - blocks the shared pad
+     - Open, with the modes.
+     - not built (off-state rows)
+   * - N4
+     - A low-gain step cut only after the input stage can't reach -18 dBm.
+     - blocks the low-gain P1dB
+     - Open, with the modes.
+     - not built (low-gain rows)
+   * - N5
+     - CI took 273 CPU-minutes on a clean clone.
+     - blocks CI on a 2-core machine
+     - .ci/run prints its own CPU time; the package testbench reuses one
+       trim sweep and reads K, mu and abs(S22) from one sp a code.
+     - .ci/run's CPU line (the measured figure is in the design notes,
+       2.15)
+   * - N6
+     - The shared-pad bench put the transmitter on the board's side of the
+       bondwire.
+     - no design could meet it
+     - Open, with the modes: the transmitter drives the die's pad.
+     - not built (off-state rows)
+   * - W1
+     - A tone on the board's VDD reached RFOUT 0.68 dB down, mainly through
+       the ground.
+     - blocks the supply-rejection row
+     - VSSI and VSSD pins (4.6), the input stage's PMOS on a filtered rail
+       VDDI (4.8), the output's decoupling on VSSD (4.9).
+     - package_vdd_rejection and package_vddo_rejection at every corner
+   * - W2
+     - lna_gain's block row was set from an old budget.
+     - blocks the row, or NF
+     - Open, with the drawing of every leaf: a one-sided row.
+     - not built
+   * - W3
+     - XMN's gate is a varactor on the shared pad.
+     - blocks the off-state harmonic row
+     - Open, with the modes.
+     - not built (off-state rows)
+   * - W4
+     - VDDO had no clamp.
+     - fails ESD qualification
+     - XCLO across VDDO and VSSO, RFOUT's diodes to VDDO and VSSO.
+     - lna_esd in every bench; the off-current row with the modes
+   * - W5
+     - 200 CPU-minutes after the package work leaves nothing for the modes
+       and the drawing.
+     - blocks CI's 30 minutes
+     - The target is 120 CPU-minutes; see N5 for the measured figure.
+     - .ci/run's CPU line

@@ -61,14 +61,14 @@ WIRE_LIMIT_MA  = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}         # 
 
 # Branch currents at ff_hot (1.9 V, 85 C) and code 31, the schematic's operating
 # point by layout/branch_currents.sp (make layout-currents)
-LOSS_P_MA      = 1.49    # XMLA, XMLB each
-LOSS_RES_MA    = 0.52    # XRLA, XRLB each
-MIRROR_MA      = 0.31    # XMPM into XMNT
-SIDE_MA        = 2.00    # XMXA and XMSA in series, and the B side
+LOSS_P_MA      = 1.84    # XMLA, XMLB each
+LOSS_RES_MA    = 0.55    # XRLA, XRLB each
+MIRROR_MA      = 0.38    # XMPM into XMNT
+SIDE_MA        = 2.40    # XMXA and XMSA in series, and the B side
 PMOS_ROW_MA    = 2 * LOSS_P_MA + MIRROR_MA
-DAC_MA         = 0.35    # XMPD, 86 units
-UNIT_MA        = 0.004   # one DAC unit, into XMPD or dumped to VDD
-BIAS_MA        = 0.009   # XMNB, XMPB, XMPC and XMNC each
+DAC_MA         = 0.43    # XMPD, 86 units
+UNIT_MA        = 0.005   # one DAC unit, into XMPD or dumped to VDD
+BIAS_MA        = 0.012   # XMNB, XMPB, XMPC and XMNC each
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -534,7 +534,7 @@ def draw_dac(layout, devices):
         for strip, net in site_nets(sites[row, column]).items():
             strip_x = x + unit.strips[strip]
             if net in tracks:
-                top.via2(strip_x, row_y(row, tracks[net]), UNIT_MA)    # 1 x via2, 0.004 mA
+                top.via2(strip_x, row_y(row, tracks[net]), UNIT_MA)    # 1 x via2, 0.005 mA
             elif net == "VDD":
                 top.via1(strip_x, row_y(row, height - 0.23), UNIT_MA)
             else:
@@ -546,13 +546,13 @@ def draw_dac(layout, devices):
         for net, local in tracks.items():
             y = row_y(row, local)
             top.hline("met3", trunk_x[net] - 0.4, right, y, unit.TRACK_WIDTH)
-            top.via3(trunk_x[net], y, row_current)    # 1 x via3, 0.04 mA
+            top.via3(trunk_x[net], y, row_current)    # 1 x via3, 0.05 mA
 
     # rails to the straps, each rail shared by two rows
     for boundary in range(rows + 1):
         net = "VSS" if boundary % 2 == 0 else "VDD"
         top.hline("met1", strap_x["VDD"] - 0.5, 0, boundary * height, wire_width("met1", 2 * row_current, unit.RAIL))
-        top.via1(strap_x[net], boundary * height, 2 * row_current)    # 1 x via1, 0.08 mA
+        top.via1(strap_x[net], boundary * height, 2 * row_current)    # 1 x via1, 0.10 mA
 
     bias = draw_dac_bias(top, devices, strap_x, trunk_x)
 
@@ -603,9 +603,9 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
             column = item.column(index)
             via_y = column.top - 0.2
             top.box("met1", column.center().x - 0.16, via_y - 0.16, column.center().x + 0.16, column.top)
-            top.via1(column.center().x, via_y, current)    # 1 x via1, XMPD 0.175 mA
+            top.via1(column.center().x, via_y, current)    # 1 x via1, XMPD 0.215 mA
             top.vline("met2", column.center().x, via_y, upper[net], wire_width("met2", current, 0.32))
-            top.via2(column.center().x, upper[net], current)    # 1 x via2, XMPD 0.175 mA
+            top.via2(column.center().x, upper[net], current)    # 1 x via2, XMPD 0.215 mA
             reach[net].append(column.center().x)
         pad = item.pad()
         top.via1(pad.center().x, pad.center().y)
@@ -635,9 +635,9 @@ def draw_dac_bias(top, devices, strap_x, trunk_x):
             current = bus_current.get(net, 2 * BIAS_MA) if buses is upper else 0.0
             points = [x for x in reach[net]] + ([ends[net]] if net in ends else [])
             if net in trunk_x:
-                top.via3(trunk_x[net], y, current)    # 1 x via3, VBPL 0.35 mA
+                top.via3(trunk_x[net], y, current)    # 1 x via3, VBPL 0.43 mA
             elif net in strap_x:
-                top.via2(strap_x[net], y, current)    # 1 x via2, VDD 0.37 mA
+                top.via2(strap_x[net], y, current)    # 1 x via2, VDD 0.45 mA
             top.hline("met3", min(points) - 0.25, max(points) + 0.25, y, wire_width("met3", current, 0.5))
 
     # VBPL bypass, top plate on VBPL and bottom plate on VDD
@@ -736,7 +736,7 @@ def draw_ai(layout, devices):
         for index, net in enumerate(columns):
             column = placed.column(index)
             strip_vias(top, column)
-            top.square("via2", column.center().x, buses_n[net], 0.2)    # 1 x via2, 0.33 mA a finger
+            top.square("via2", column.center().x, buses_n[net], 0.2)    # 1 x via2, 0.40 mA a finger
         for index, net in enumerate(gates):
             pad = placed.pad(index)
             x, y = pad.center().x, pad.center().y + 0.05
@@ -769,9 +769,9 @@ def draw_ai(layout, devices):
         strip_vias(top, column)
         if net == "NT":
             top.vline("met2", column.center().x, nt_y, column.bottom, 0.32)
-            top.stack(column.center().x, nt_y, "met2", "met4", MIRROR_MA)    # 1 x via2 and via3, 0.31 mA
+            top.stack(column.center().x, nt_y, "met2", "met4", MIRROR_MA)    # 1 x via2 and via3, 0.38 mA
         else:
-            top.square("via2", column.center().x, buses_p[net], 0.2)        # 1 x via2, 0.15 mA, two fingers
+            top.square("via2", column.center().x, buses_p[net], 0.2)        # 1 x via2, 0.19 mA, two fingers
     ring_p = prow.ring
     for net, y in buses_p.items():
         top.hline("met3", prow.diff.left, prow.diff.right, y, wire_width("met3", PMOS_ROW_MA, 0.9))
@@ -810,8 +810,8 @@ def draw_ai(layout, devices):
     for net, cap, start in (("XB", "XCXA", buses_n["XB"]), ("X", "XCXB", buses_n["XB"])):
         x = caps[cap].strip.center().x
         top.vline("met4", x, start, caps[cap].strip.bottom + 0.3, wire_width("met4", SIDE_MA, vertical))
-        top.via3(x, buses_n[net], SIDE_MA, columns=3)                  # 6 x via3, 2.0 mA
-        top.via3(x, buses_p[net], LOSS_P_MA, columns=2)                # 4 x via3, 1.49 mA
+        top.via3(x, buses_n[net], SIDE_MA, columns=3)                  # 6 x via3, 2.4 mA
+        top.via3(x, buses_p[net], LOSS_P_MA, columns=2)                # 4 x via3, 1.84 mA
     for net, cap, start in (("SB", "XCSA", buses_n["SB"]), ("SA", "XCSB", buses_n["SB"])):
         x = caps[cap].strip.center().x
         top.vline("met4", x, caps[cap].strip.top - 0.3, start, vertical)
@@ -882,7 +882,7 @@ def draw_ai(layout, devices):
         plate = port_plates["XB" if sign < 0 else "X"]
         edge = plate.left if sign < 0 else plate.right
         inner, outer, tie = horizontal_resistor(devices["loss_res"], edge + sign * 2.0, mirrored, top_row, True)
-        # 0.52 mA needs 2 cuts a level. Each head gets 9 x via1, via2 and via3, and
+        # 0.55 mA needs 2 cuts a level. Each head gets 9 x via1, via2 and via3, and
         # the rail 4 x via3, because the stacks sit in series with the loss and
         # lower G/gm (about 1.3 ohm a head instead of 5.7 ohm with 2 cuts).
         top.stack(inner.center().x, inner.center().y, "met1", "met4", LOSS_RES_MA, columns=3, least=9)
@@ -912,7 +912,7 @@ def draw_ai(layout, devices):
     tail = devices["tail"]
     drain = tail.columns[1]
     placed = Placed(top, tail, -drain.center().x, 0, top=bottom_row)
-    top.stack(0, placed.column(1).center().y, "met1", "met4", MIRROR_MA)    # 2 x via1, 1 x via2 and via3, 0.31 mA
+    top.stack(0, placed.column(1).center().y, "met1", "met4", MIRROR_MA)    # 2 x via1, 1 x via2 and via3, 0.38 mA
     source = placed.column(0)
     ring = placed.ring
     top.vline("met1", source.center().x, source.top - 0.5, ring.top - 0.085, 0.29)
@@ -920,9 +920,9 @@ def draw_ai(layout, devices):
 
     # The tail current leaves on metal to the VSS vertical, not through the ring's li.
     source_y = source.top - 0.8
-    top.via1(source.center().x, source_y, MIRROR_MA)                          # 2 x via1, 0.31 mA
+    top.via1(source.center().x, source_y, MIRROR_MA)                          # 2 x via1, 0.38 mA
     top.hline("met2", -vss_x, source.center().x, source_y, wire_width("met2", MIRROR_MA, 0.32))
-    top.stack(-vss_x, source_y, "met2", "met4", MIRROR_MA)                      # 1 x via2 and via3, 0.31 mA
+    top.stack(-vss_x, source_y, "met2", "met4", MIRROR_MA)                      # 1 x via2 and via3, 0.38 mA
     pad = placed.pad()
     top.via1(pad.center().x, pad.center().y)
     top.vline("met2", pad.center().x, nt_rail, pad.center().y, 0.32)
@@ -934,16 +934,17 @@ def draw_ai(layout, devices):
     # ------------------------------------------------------------ rails
     width = caps["XCXB"].bbox.right
     top.hline("met3", -width, width, vss_top, 1.0)
-    top.hline("met3", -width, width, vdd_top, wire_width("met3", PMOS_ROW_MA + 2 * LOSS_RES_MA, 1.0))
+    top.hline("met3", -width, width, vdd_top, wire_width("met3", PMOS_ROW_MA + 2 * LOSS_RES_MA, 1.4))
     top.hline("met3", -width, width, nt_rail, 0.6)
     top.hline("met3", -width, width, vss_bottom, wire_width("met3", 2 * SIDE_MA + MIRROR_MA, 1.0))
     for sign in (-1, 1):
         top.vline("met4", sign * vss_x, vss_bottom, vss_top, wire_width("met4", SIDE_MA + MIRROR_MA, vss_width))
         for y in (vss_bottom, vss_top, buses_n["VSS"]):
-            top.via3(sign * vss_x, y, SIDE_MA + MIRROR_MA, columns=3)    # 6 x via3, 2.31 mA
+            top.via3(sign * vss_x, y, SIDE_MA + MIRROR_MA, columns=3)    # 6 x via3, 2.78 mA
     top.vline("met4", 0, buses_p["VDD"], vdd_top, wire_width("met4", PMOS_ROW_MA, vdd_width))
-    top.via3(0, buses_p["VDD"], PMOS_ROW_MA, columns=4)                  # 8 x via3, 3.29 mA
-    top.via3(0, vdd_top, PMOS_ROW_MA, columns=4)                         # 8 x via3, 3.29 mA
+    # three rows, raised off the bus's lower neighbour onto the riser
+    top.via3(0, buses_p["VDD"] + 0.15, PMOS_ROW_MA, columns=4)           # 12 x via3, 4.06 mA
+    top.via3(0, vdd_top, PMOS_ROW_MA, columns=4)                         # 12 x via3, 4.06 mA
     top.label("met3", "VDD", -width + 1.0, vdd_top)
     top.label("met3", "VSS", -width + 1.0, vss_bottom)
     return top

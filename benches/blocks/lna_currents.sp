@@ -43,7 +43,8 @@ XBIAS  DBIAS  0      IBIAS VBN VBP                         lna_bias
 XIN    DIN    0      RFIN  STAGE1 VBN VBP                  lna_input
 XGAIN  DGAIN  0      STAGE1 X VBN VBP                      lna_gain
 XAI    DAI    0      X VBPL                                lna_ai
-XDAC   DDAC   0      VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL lna_dac
+XTB    DBIAS  0      VBP VBND                              lna_trim_bias
+XDAC   DDAC   0      VBND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL lna_dac
 XBUF   DBUF   0      X RFOUT VBN                           lna_buffer
 XDEC   DDEC   0                                            lna_decap
 

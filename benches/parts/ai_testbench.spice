@@ -5,6 +5,7 @@
 * follower.  A drive part supplies VDD, the trim sources T4 to T0 and V1.
 
 .include cells/lna_bias.spice
+.include cells/lna_trim_bias.spice
 .include cells/lna_gain.spice
 .include cells/lna_buffer.spice
 .include benches/parts/cgm_reference.spice
@@ -23,7 +24,8 @@ RT1    T1     TRIM1  1k
 RT0    T0     TRIM0  1k
 
 * blocks around X, as in lna_top
-XDAC   VDD    0      VBN    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  VBPL  lna_dac
+XTB    VDD    0      VBP    VBND   lna_trim_bias
+XDAC   VDD    0      VBND   TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  VBPL  lna_dac
 XAI    VDD    0      X      VBPL   lna_ai
 XGAIN  VDD    0      P1     X      VBN    VBP    lna_gain
 XBUF   VDD    0      X      RFOUT  VBN    lna_buffer

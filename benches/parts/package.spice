@@ -40,9 +40,11 @@ LVSSI  DIE_VSSI WVSSI     {ground_nh*1e-9}
 RVSSI  WVSSI    0         {ground_ohm}
 LVSSD  DIE_VSSD WVSSD     {ground_nh*1e-9}
 RVSSD  WVSSD    0         {ground_ohm}
+LVSSDO DIE_VSSDO WVSSDO   {ground_nh*1e-9}
+RVSSDO WVSSDO   0         {ground_ohm}
 
 * ---------------------------------------------------------------- substrate
-* The four grounds tap one p-substrate, so these are paths that the
+* The five grounds tap one p-substrate, so these are paths that the
 * bondwires do not show. Each is the p-well's 4.4 kohm/sq (the kit's Magic
 * extraction rules) across the gap between two tap rings, in a floorplan
 * of one 120 um row: lna_input, lna_bias with lna_gain, lna_ai, lna_dac
@@ -60,6 +62,8 @@ RSUBO  DIE_VSS  DIE_VSSO  {733*substrate_scale}
 RSUBD  DIE_VSS  DIE_VSSD  {1467*substrate_scale}
 * input stage to the decoupling below it, 100 um facing
 RSUBID DIE_VSSI DIE_VSSD  {880*substrate_scale}
+* follower to the decoupling below it, 100 um facing
+RSUBOD DIE_VSSO DIE_VSSDO {880*substrate_scale}
 
 * ---------------------------------------------------------------- die
 * bias reference
@@ -88,4 +92,4 @@ IRAILO DIE_VSSO DIE_VDDO  dc 0 ac 0
 * RF path, each pin behind its own pad and bondwire
 XFIX   P1     RFIN   DIE_VSSI rf_fixture_return
 XFIXO  P2     RFOUT  DIE_VSSO rf_fixture_return
-XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
+XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO DIE_VSSDO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
