@@ -18,9 +18,12 @@ def main():
     simulator = bench.simulator
 
     # the hold source sinks the units' current less the diode's
+    # One reset at the corner, then each code by its trim sources: a reset
+    # parses the whole deck again.
     currents = []
+    bench.at_corner(CODES[0])
     for code in CODES:
-        bench.at_corner(code)
+        bench.switch_code(code)
         simulator.command("op")
         currents.append(-float(np.real(simulator.vector("i(vhold)")[0])))
         simulator.command("destroy all")

@@ -19,8 +19,13 @@ XDIN   VSSI  RFIN   sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=102 rs_int=0
 * RFOUT diodes, one strip a side, on the follower's own rails
 * Kept to RFIN's size because the follower's S22 and the loop through
 * the output's ground above 10 GHz both see their capacitance.
+* The diode to VSSO is a P+ strip on VSSO in an n-well on RFOUT, as the
+* kit's ground links are: the 50 ohm port holds RFOUT at 0 V, so it is
+* forward-biased by the output swing, and the N+ diode's sidewall
+* (php 0.2 V) past 0.1 V stopped the compression transient (design
+* notes, 6.3). Its n-well to the substrate is a second diode the same way.
 XDOP   RFOUT VDDO   sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=102 rs_int=0
-XDON   VSSO  RFOUT  sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=102 rs_int=0
+XDON   VSSO  RFOUT  sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=102 rs_int=0
 
 * RFOUT's DC path, 23 kohm to VSSO
 * The pad sits between the board's DC block and XCO, so without it only

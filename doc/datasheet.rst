@@ -22,7 +22,8 @@ loss follow one current and the resonance follows the code. An NMOS source
 follower on its own rails VDDO and VSSO drives RFOUT through 10 pF. The
 input stage has a ground of its own (VSSI) and its PMOS a filtered rail
 inside the block. VDD and VDDO each carry a damped decoupling block,
-lna_decap, that returns on its own ground pin VSSD. lna_esd puts kit
+lna_decap, that returns on a ground pin of its own (VSSD for VDD, VSSDO
+for VDDO); the follower's drain has a damped bypass to VSSO. lna_esd puts kit
 diodes on RFIN and RFOUT, a clamp across each rail pair and back-to-back
 diodes between the grounds (section 6).
 
@@ -51,8 +52,13 @@ The pins of lna_top are listed in this table.
      - the input stage's own ground, to which RFIN is referred
    * - VSSD
      - ground
-     - return of both decoupling blocks, so that supply ripple current
-       lifts neither VSSI, VSS nor VSSO
+     - return of the decoupling on VDD, so that supply ripple current
+       lifts neither VSSI nor VSS
+   * - VSSDO
+     - ground
+     - return of the decoupling on VDDO, so that supply ripple current
+       does not lift VSSO, to which the follower and RFOUT's pad are
+       referred
    * - RFIN
      - input
      - from the pad, DC level set by the input stage, DC-blocked on the board
@@ -585,13 +591,58 @@ a few percent of 1 at the low end of the sweep, where the output's DC
 blocks make abs(S22) approach 1. The rail impedance of VDD peaks between
 0.44 and 0.63 GHz and that of VDDO near 2.1 GHz.
 
-PACKAGE_SWEEP
+Ground inductance and substrate (``make package-sweep`` of 2026-12-25,
+lna_ai and lna_dac extracted, the other blocks from their schematics).
+Every ground wire is set to the same value, the supply wires stay at
+1 nH, and K and mu are read over 0.1 to 20 GHz at all 32 codes. K and mu
+stay above 1 up to 1.9 nH at tt and 1.3 nH at ff_hot, above the design
+target of 1 nH; at ff_hot, 1.4 nH gives K 0.987 and mu 0.999 at code 31.
+The package testbench at 0.2 nH with the substrate resistances between
+the ground taps at a tenth and ten times their floorplan estimate
+(benches/parts/package.spice) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Substrate
+     - tt, 0.1x
+     - tt, 10x
+     - ff_hot, 0.1x
+     - ff_hot, 10x
+   * - Smallest K, 0.1 to 20 GHz
+     - 6.24
+     - 3.30
+     - 6.00
+     - 3.08
+   * - Smallest mu
+     - 1.024
+     - 1.013
+     - 1.024
+     - 1.012
+   * - Largest abs(S22)
+     - 0.973
+     - 0.987
+     - 0.974
+     - 0.988
+   * - S21 (dB)
+     - 16.42
+     - 16.48
+     - 14.50
+     - 14.57
+   * - 1 V on the board's VDD, at RFOUT (dB down)
+     - 27.0
+     - 28.6
+     - 28.0
+     - 29.3
 
 6.1 ESD
 -------
 
 lna_esd places one 1 by 50 um strip of the kit's 05v5 diodes from RFIN
-to VDD and to VSSI, and one from RFOUT to VDDO and to VSSO. A
+to VDD and to VSSI, and one from RFOUT to VDDO and to VSSO. RFOUT's
+diode to VSSO is a P+ strip in an n-well on RFOUT (diode_pd2nw_05v5), as
+the ground links are, and not an N+ strip, because the 50 ohm port
+forward-biases it by the output swing (design notes, 6.3). A
 gate-grounded clamp of the kit's ESD NMOS (32 fingers of 40.31 um)
 spans each rail pair, VDD to VSS and VDDO to VSSO. Back-to-back diodes
 join VSSI, VSSD and VSSO to VSS and VSSDO to VSSO. A 23 kohm resistor
@@ -600,7 +651,78 @@ coupling. The sizes follow the kit's own analog and ground pads. Nothing
 here simulates ESD, so the 2 kV HBM target is not shown. The scheme's
 capacitance is in every testbench, since the leaf sits in lna_top.
 
-ESD_FIGURES
+RFIN's clamps under the transmitter of the modes (``signoff sim
+benches/esd.toml esd_transmit`` of 2026-12-25 at the five corners,
+schematic of lna_esd alone). The pad is driven by an ideal source of
+1.05 V peak at 2.44 GHz about the two ends of the off state's window,
+0.65 and 0.93 V, so the largest forward bias is set by the swing: 0.40 V
+on the diode to VSSI, and 1.98 V less VDD on the diode to VDD (0.08 to
+0.28 V). The DC rows give each diode's current at that bias. Nothing here
+judges the off LNA behind the pad; that bench comes with the modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - RFIN's capacitance at 2.44 GHz (fF)
+     - 90.2
+     - 99.0
+     - 79.7
+     - 82.4
+     - 96.5
+   * - RFOUT's capacitance at 2.44 GHz (fF)
+     - 78.1
+     - 80.3
+     - 75.2
+     - 89.2
+     - 67.4
+   * - Capacitance of the ground links, VSSD to the others (fF)
+     - 159.5
+     - 160.8
+     - 157.8
+     - 185.1
+     - 136.4
+   * - Diode to VSSI at 0.4 V forward, DC (uA)
+     - 0.022
+     - 0.0003
+     - 1.40
+     - 1.40
+     - 0.0003
+   * - Diode to VDD at 1.98 V on RFIN, DC (uA)
+     - 9e-6
+     - 4e-7
+     - 5e-4
+     - 0.073
+     - 8e-8
+   * - Tone current into the pad, 0.65 V level (mA)
+     - 1.49
+     - 1.63
+     - 1.32
+     - 1.38
+     - 1.59
+   * - Its second harmonic (mA)
+     - 0.125
+     - 0.133
+     - 0.114
+     - 0.078
+     - 0.162
+   * - Tone current into the pad, 0.93 V level (mA)
+     - 1.46
+     - 1.60
+     - 1.29
+     - 1.37
+     - 1.54
+   * - Its second harmonic (mA)
+     - 0.053
+     - 0.060
+     - 0.044
+     - 0.013
+     - 0.091
 
 7. Layout
 =========

@@ -635,8 +635,13 @@ found K above 1 at every code up to 0.3 nH on each ground wire at tt, but
 only up to 0.2 nH at ff_hot, the value that the package testbench
 assumes: at 0.3 nH K falls to 0.83 at code 31 and 10 GHz. The VSS wire,
 shared by the input stage, the gain stage and the active inductor,
-matters more than VSSO. No circuit change was tried for it. The
-datasheet asks for 0.2 nH or less on each ground.
+matters more than VSSO. The cure came with the pins of note 4.6, RFOUT's
+own pad and the gate stopper of note 4.7, and the output's decoupling
+return of note 4.9. With them, and the sweep taken to 20 GHz with K and
+mu both, ``make package-sweep`` of 2026-12-25 (lna_ai and lna_dac
+extracted) keeps K and mu above 1 at every code up to 1.9 nH at tt and
+1.3 nH at ff_hot, against the design target of 1 nH. At ff_hot 1.4 nH
+gives K 0.987 and mu 0.999 at code 31, and at tt 2 nH gives K 0.9996.
 
 4.6 Pins of the input side's ground and of the decoupling's return
 ------------------------------------------------------------------
@@ -830,3 +835,26 @@ The board's DC block and XCO leave RFOUT's pad with no DC path, so the
 diodes' leakage alone set its level: 0 to 0.86 V in the runs of note 6.1,
 depending on the diode model. XRB, 23 kohm to VSSO in lna_esd, now holds
 it at VSSO.
+
+6.3 Compression transient stopped at RFOUT's diode
+--------------------------------------------------
+``signoff sim signoff/lna.toml p1db --corner tt`` stopped in its settled
+transient with "Timestep too small" at the follower's source, between
+25 and 53 ns, whatever the solver (KLU or Sparse), the method (gear) or
+reltol, trtol and abstol. The quick sweep before it ran. A copy of the
+run's netlist with one element of lna_esd left out at a time ran to 60 ns
+only without XDON, the N+ diode (diode_pw2nd_05v5) from VSSO to RFOUT;
+without the clamps, the RFIN diodes, XDOP, XRB or the ground links it
+stopped as before, and with 1 ohm or the kit's _esd wrapper in series it
+stopped at the diode's inner node. The specification's fixture holds
+RFOUT at 0 V through the 50 ohm port, so the output swing (0.11 V peak at
+the first settled step) forward-biases that diode, and the model's
+sidewall (php 0.2 V, mjsw 0.0009) enters its forward extension at 0.1 V.
+With the perimeter cut to 1 um the transient ran, which points at the
+sidewall; a lone diode behind 10 pF and a 50 ohm port ran with 0.19 V of
+forward bias, so the stop needs the whole chain. XDON is now the kit's
+P+ diode (diode_pd2nw_05v5, php 0.74 V) with its anode on VSSO, the form
+of the ground links; the p1db bench then read an IP1dB of -24.58 dBm and
+a settling drift of 0.015 dB at tt (copy of the run's netlist), and
+RFOUT's capacitance fell from 102 to 78 fF at tt (esd_transmit).
+

@@ -7,6 +7,7 @@ lna_ai block bench
 .param code=15
 
 .include cells/lna_bias.spice
+.include cells/lna_trim_bias.spice
 .include cells/lna_dac.spice
 .include cells/lna_ai.spice
 .include cells/lna_gain.spice
@@ -16,6 +17,7 @@ lna_ai block bench
 Vdd    VDD    0      {vdd}
 Ibias  VDD    IBIAS  20u
 XBIAS  VDD 0 IBIAS VBN VBP lna_bias
+XTB    VDD 0 VBP VBND lna_trim_bias
 
 * static trim pins, TRIM4 is the MSB
 VT4    TRIM4  0      {vdd*floor(code/16)}
@@ -25,7 +27,7 @@ VT1    TRIM1  0      {vdd*(floor(code/2)-2*floor(code/4))}
 VT0    TRIM0  0      {vdd*(code-2*floor(code/2))}
 
 * ---------------------------------------------------------------- block under test
-XDAC   VDD 0 VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL lna_dac
+XDAC   VDD 0 VBND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPL lna_dac
 XAI    VDD 0 X VBPL lna_ai
 
 * ---------------------------------------------------------------- loads as in the chain

@@ -9,3 +9,5 @@
 .include cells/lna_gain.spice
 .include cells/lna_buffer.spice
 .include cells/lna_decap.spice
+.include cells/lna_trim_bias.spice
+.include cells/lna_esd.spice
