@@ -10,13 +10,15 @@
 XMF    VDDO  GATE  SRC   VSSO sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 + ad=8.7 as=9.57 pd=63.48 ps=69.83
 
-* gate stopper, about 200 ohm
+* gate stopper, about 150 ohm
 * With its gate held at X, the follower is a common-gate stage from RFOUT
 * to VDDO, and the bondwires of VDDO and VSSO with the sink's and the
 * pad's capacitance to VSSO close a loop that shows a negative resistance
 * at RFOUT from 8 to 20 GHz.  The resistor lets the gate follow the source
-* through Cgs above about 7 GHz and costs 0.1 dB of S21 at 2.44 GHz.
-XRG    X     GATE  VSSO       sky130_fd_pr__res_high_po w=2.85 l=0.5
+* through Cgs above about 7 GHz. Its noise sits at X: 200 ohm cost
+* 0.08 dB of NF at tt, and 100 ohm kept K above 1 only to 0.8 nH of
+* ground wire at ff_hot (design notes, 1.23).
+XRG    X     GATE  VSSO       sky130_fd_pr__res_high_po w=3.8 l=0.5
 
 * current sink, 300 unit fingers
 XMS    SRC   VBNO  VSSO  VSSO sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=300

@@ -41,8 +41,11 @@ XRI3   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRI4   VDD   VDDI  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
 XCI    VDDI  VSS              sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* Feedback resistor, 430 ohm
-XRF    OUT   RFIN  VSS        sky130_fd_pr__res_high_po w=2.85 l=2.5
+* Feedback resistor, about 500 ohm
+* Above the 430 ohm of the first match: the ESD diodes on RFIN, the rail
+* filter and the follower's gate stopper cost 0.3 dB of NF at tt, and a
+* longer RF takes back 0.2 dB of it for 2 dB of S11 (design notes, 1.23).
+XRF    OUT   RFIN  VSS        sky130_fd_pr__res_high_po w=2.85 l=3.1
 
 * PMOS gate coupling, 4.1 pF
 * The bottom plate faces PG, so its parasitic stays off RFIN.

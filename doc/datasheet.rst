@@ -6,7 +6,7 @@ medband-ailna: 2.44 GHz inductorless LNA, datasheet
 ==============
 
 The LNA amplifies 2.44 GHz at the RFIN pad of a SKY130 die with no spiral
-inductor. A current-reuse inverter with a 430 ohm feedback resistor and a
+inductor. A current-reuse inverter with a 500 ohm feedback resistor and a
 cascoded NMOS matches the 1 nH bondwire and the 1.061 pF pad. Its current is
 set by a servo that holds the NMOS gm near the reciprocal of a resistor
 drawn like the feedback resistor, so the match and the noise do not follow
@@ -317,11 +317,12 @@ is the figure to use, because the model limits only the gm stage
 =====================================
 
 The currents below come from the block bench lna_currents (``make
-currents``), which wires the blocks as in lna_top with a 0 V source in
-each block's supply, on the same sources, with lna_ai and lna_dac
-extracted. The table is at tt, 1.8 V and 27 C, at codes 0, 16 and 31 (the
-held code at tt is 17), beside the typical budget of the specification's
-plan.
+currents`` of 2026-12-25), which wires the blocks as in lna_top with a
+0 V source in each block's supply, on the same sources, with lna_ai and
+lna_dac extracted; lna_trim_bias shares lna_bias's source, and lna_esd,
+which carries only leakage, is left out. The table is at tt, 1.8 V and
+27 C, at codes 0, 16 and 31 (the held code at tt is 12), beside the
+typical budget of the specification's plan.
 
 .. list-table::
    :header-rows: 1
@@ -331,16 +332,16 @@ plan.
      - Code 0
      - Code 16
      - Code 31
-   * - lna_bias
+   * - lna_bias and lna_trim_bias
      - 0.04 mA
-     - 0.020 mA
-     - 0.020 mA
-     - 0.020 mA
+     - 0.097 mA
+     - 0.097 mA
+     - 0.097 mA
    * - lna_input
      - 3.5 mA
-     - 3.44 mA
-     - 3.44 mA
-     - 3.44 mA
+     - 3.39 mA
+     - 3.39 mA
+     - 3.39 mA
    * - lna_gain
      - 1.2 mA
      - 2.38 mA
@@ -348,19 +349,19 @@ plan.
      - 2.38 mA
    * - lna_ai (tails and mirror)
      - 1.5 mA
-     - 1.02 mA
-     - 2.20 mA
-     - 3.22 mA
+     - 1.24 mA
+     - 2.66 mA
+     - 3.85 mA
    * - lna_dac
      - 0.2 mA
-     - 0.27 mA
-     - 0.27 mA
-     - 0.27 mA
+     - 0.33 mA
+     - 0.33 mA
+     - 0.33 mA
    * - lna_buffer
      - 3.0 mA
-     - 2.98 mA
-     - 2.97 mA
      - 2.96 mA
+     - 2.95 mA
+     - 2.94 mA
    * - lna_decap
      - 0
      - 0
@@ -368,9 +369,9 @@ plan.
      - 0
    * - Whole IP
      - 9.44 mA
-     - 10.11 mA
-     - 11.28 mA
-     - 12.29 mA
+     - 10.39 mA
+     - 11.79 mA
+     - 12.98 mA
    * - Testbench reference
      -
      - 0.060 mA
@@ -378,35 +379,37 @@ plan.
      - 0.060 mA
    * - X
      -
-     - 1.723 V
-     - 1.679 V
-     - 1.653 V
+     - 1.713 V
+     - 1.667 V
+     - 1.639 V
    * - VBPL
      -
-     - 0.745 V
-     - 0.614 V
-     - 0.523 V
+     - 0.717 V
+     - 0.572 V
+     - 0.470 V
 
 The differences from the budget and their reasons:
 
 - lna_gain runs twice its share, because with 1.2 mA the active
   inductor's noise reached the output and NF was 6.15 dB at tt (design
   note 1.11).
-- lna_ai runs 1.02 to 3.22 mA over the codes against about 0.9 to 2.1 mA
+- lna_ai runs 1.24 to 3.85 mA over the codes against about 0.9 to 2.1 mA
   planned. The DAC steps two units a code so that the trim covers R and C
   moving together (design review S3), and the tail mirror gives 6.8
   times the DAC current so that the range is centred on the extracted
   load at X (design note 1.17).
 - lna_dac draws its 86 units (24 base and 62 switched, two a code) at
-  every code, because a unit that is off dumps its current to VDD.
+  every code, because a unit that is off dumps its current to VDD. Its
+  units are 4 uA, mirrored from lna_trim_bias (design note 1.22).
 - lna_input holds its gm, not its current, near the reciprocal of a
-  resistor drawn like RF (design note 1.18). Its current is 3.44 mA at tt
-  and runs from 2.63 mA at ss_cold to 5.11 mA at ff_hot.
-- lna_bias draws half its share; the reference that makes IBIAS is off
-  the die.
+  resistor drawn like RF (design note 1.18). Its current is 3.39 mA at tt
+  and runs from 2.59 mA at ss_cold to 4.96 mA at ff_hot.
+- lna_bias with lna_trim_bias draws 0.097 mA against 0.04 mA: the
+  trim bias leg carries 80 uA so that the DAC's units run at 4/3 of VBN's
+  current density. The reference that makes IBIAS is off the die.
 
-Over the locked corners the whole supply current is 7.62 to 9.30 mA at
-ss_cold (1.7 V) and 14.59 to 17.44 mA at ff_hot (1.9 V), codes 0 to 31,
+Over the locked corners the whole supply current is 7.80 to 9.75 mA at
+ss_cold (1.7 V) and 14.96 to 18.33 mA at ff_hot (1.9 V), codes 0 to 31,
 the reference included. The power row of section 3 is judged at tt only.
 
 6. Supply, ground and package
@@ -595,8 +598,8 @@ Ground inductance and substrate (``make package-sweep`` of 2026-12-25,
 lna_ai and lna_dac extracted, the other blocks from their schematics).
 Every ground wire is set to the same value, the supply wires stay at
 1 nH, and K and mu are read over 0.1 to 20 GHz at all 32 codes. K and mu
-stay above 1 up to 1.9 nH at tt and 1.3 nH at ff_hot, above the design
-target of 1 nH; at ff_hot, 1.4 nH gives K 0.987 and mu 0.999 at code 31.
+stay above 1 up to 1.5 nH at tt and 1.1 nH at ff_hot, above the design
+target of 1 nH; at ff_hot, 1.2 nH gives K 0.879 and mu 0.995 at code 31.
 The package testbench at 0.2 nH with the substrate resistances between
 the ground taps at a tenth and ten times their floorplan estimate
 (benches/parts/package.spice) gives:
@@ -610,30 +613,30 @@ the ground taps at a tenth and ten times their floorplan estimate
      - ff_hot, 0.1x
      - ff_hot, 10x
    * - Smallest K, 0.1 to 20 GHz
-     - 6.24
-     - 3.30
-     - 6.00
-     - 3.08
+     - 5.97
+     - 2.99
+     - 5.72
+     - 2.74
    * - Smallest mu
-     - 1.024
-     - 1.013
-     - 1.024
+     - 1.025
      - 1.012
+     - 1.024
+     - 1.011
    * - Largest abs(S22)
-     - 0.973
+     - 0.974
      - 0.987
      - 0.974
      - 0.988
    * - S21 (dB)
-     - 16.42
-     - 16.48
-     - 14.50
-     - 14.57
+     - 17.11
+     - 17.17
+     - 15.21
+     - 15.27
    * - 1 V on the board's VDD, at RFOUT (dB down)
-     - 27.0
-     - 28.6
+     - 26.4
      - 28.0
-     - 29.3
+     - 27.3
+     - 28.5
 
 6.1 ESD
 -------

@@ -238,6 +238,42 @@ widened to 1.4 um, after a row of five and an array on the bus's centre
 broke the metal-3 and metal-4 spacing rules. DRC and LVS of lna_ai and
 lna_dac are clean.
 
+1.23 Noise figure over its stretch limit at tt
+----------------------------------------------
+With the ESD leaf, the input stage's rail filter and the follower's gate
+stopper in place, ``signoff sim signoff/lna.toml sparam --corner tt``
+read NF 5.161 dB at tt against nf_typical's 5 dB, where the landed design
+read 4.85 dB. One change at a time on a copy of that run's netlist (trim
+at tt, S21, S11 and NF at 2.44 GHz) gave, in dB of NF: as built 5.161;
+without RFIN's two diodes 5.024 (S11 -16.39 against -14.61); with the
+rail filter's resistors shorted 5.085; with the stopper shorted 5.083;
+the stopper at 100 ohm 5.122; the rail filter's MIM at 40 pF 5.140 and
+with both of these 5.101, at 60 pF 5.095. The diodes cost NF through
+their 90 fF on the pad, the kit's smallest analog ESD strip, so they
+stayed. The feedback resistor is the lever of the match: at l of 2.8,
+3.1 and 3.5 um (430 ohm at 2.5 um) NF read 5.055, 4.967 and 4.867 dB and
+S11 -13.34, -12.19 and -10.85 dB. With the stopper at 100 ohm, RF at 2.9
+and 3.0 um read 4.983 and 4.951 dB with S11 -12.92 and -12.53 dB, and
+with the 40 pF MIM as well 4.963 dB at 2.9 um. The rail filter's MIM
+stays at 20 pF, since 40 pF took back only 0.02 dB for twice the area. XRS in the
+servo keeps its 5 um, so the stage's gm stays where it was and gm times
+RF rises with RF.
+With RF at 3.0 um and the stopper at 100 ohm ``signoff sim
+signoff/lna.toml sparam`` read NF 4.951 dB at tt (nf_typical) and S11 no
+worse than -8.404 dB, at ss_cold, 1.7 V and 85 C, against -10.02 dB
+before, and the package testbench's smallest K at 0.5 nH went from 1.48
+to 1.41 at ff_hot and from 1.38 to 1.36 at sf_hot. But the package sweep
+then kept K above 1 only to 0.8 nH of ground wire at ff_hot, against
+1.3 nH with 200 ohm and the design target of 1 nH (note 4.5). On the
+copy of the netlist a stopper of 150 ohm read 4.969 dB with RF at 3.0 um
+and 4.938 dB with RF at 3.1 um (S11 -12.15 dB), and 200 ohm with 3.1 um
+4.967 dB. RF is now 3.1 um long, about 500 ohm, and the stopper 150 ohm,
+which keeps K and mu above 1 to 1.1 nH at ff_hot and 1.5 nH at tt.
+``signoff sim signoff/lna.toml sparam`` then read NF 4.938 dB at tt
+(nf_typical, 0.06 dB of margin) and S11 no worse than -8.146 dB, at
+ss_cold, 1.7 V and 85 C, against -10.02 dB before; the worst NF of the
+nine points at ss_cold is 5.94 dB.
+
 2. Benches
 ==========
 
@@ -430,6 +466,37 @@ kick run at tt then took 205.2 s. A stability sweep of 20 points a
 decade instead of 50 gave the same K, mu and delta but saved only 4%, so
 it was left; ai_linearity was left alone because its 20 ps step carries
 0.01 dB of a 0.03 dB margin (note 2.12).
+
+2.15 CI CPU still above 120 CPU-minutes
+---------------------------------------
+Each bench was run once at tt with the circuits of this section's date
+(``/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 1``, up to eight
+such runs sharing the 8 cores), in CPU seconds, user and system: sparam
+845 (45 runs: nine supply and temperature points, 24 mismatch samples at
+-20 and 85 C and 12 at the trim point), stability 393 (nine points of 32
+codes), dac 481 (12 samples), ai 346, kick 273, package 80 (0.2 and
+0.5 nH), powerup 63 and ai_kick 40; p1db (tt only) took 269 s up to the
+failure of note 6.3, and about 500 s in full. At five corners that is
+about 210 CPU-minutes before the unit tests, the layout and the
+extraction.
+
+dac_step reset the deck, which parses it again, at each of the 32 codes;
+it now resets once a corner and changes the code by its trim sources, as
+the other benches do. The run at tt then took 126 s against 481 s with
+the same twelve smallest steps (0.8617 to 0.982 of a step).
+
+In a stability run 0.9 s of the 1.2 s a code is the operating point,
+which ngspice starts afresh for each sp: about 190 Newton iterations, or
+100 that fail and 105 of gmin stepping. The sweep of 101 points takes
+0.13 s. With ``.options noopiter`` the run of one point took 34.6 s
+against 39.7 s with S-parameters equal to the last digit, a saving of
+about 4 CPU-minutes over CI; it was not taken, because it changes how
+every operating point of the bench is found for little gain. The time
+lies in the operating points and ring transients of the whole chain,
+whose extracted lna_dac holds 1047 of its 1172 transistors and diodes;
+a bench that starts each code from the last solution is the next step.
+
+CI_FIGURES
 
 3. Layout
 =========
@@ -639,9 +706,11 @@ matters more than VSSO. The cure came with the pins of note 4.6, RFOUT's
 own pad and the gate stopper of note 4.7, and the output's decoupling
 return of note 4.9. With them, and the sweep taken to 20 GHz with K and
 mu both, ``make package-sweep`` of 2026-12-25 (lna_ai and lna_dac
-extracted) keeps K and mu above 1 at every code up to 1.9 nH at tt and
-1.3 nH at ff_hot, against the design target of 1 nH. At ff_hot 1.4 nH
-gives K 0.987 and mu 0.999 at code 31, and at tt 2 nH gives K 0.9996.
+extracted) keeps K and mu above 1 at every code up to 1.5 nH at tt and
+1.1 nH at ff_hot, against the design target of 1 nH. At ff_hot 1.2 nH
+gives K 0.879 and mu 0.995 at code 31, and at tt 1.6 nH K 0.977. With
+the follower's gate stopper at 200 ohm the same sweep reached 1.9 and
+1.3 nH, and at 100 ohm 1.1 and 0.8 nH (note 1.23).
 
 4.6 Pins of the input side's ground and of the decoupling's return
 ------------------------------------------------------------------

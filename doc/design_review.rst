@@ -333,7 +333,8 @@ yet; signoff/pending lists them.
      - CI took 273 CPU-minutes on a clean clone.
      - blocks CI on a 2-core machine
      - .ci/run prints its own CPU time; the package testbench reuses one
-       trim sweep and reads K, mu and abs(S22) from one sp a code.
+       trim sweep and reads K, mu and abs(S22) from one sp a code;
+       dac_step resets once a corner. Still above the target (2.15).
      - .ci/run's CPU line (the measured figure is in the design notes,
        2.15)
    * - N6
@@ -347,7 +348,8 @@ yet; signoff/pending lists them.
        the ground.
      - blocks the supply-rejection row
      - VSSI and VSSD pins (4.6), the input stage's PMOS on a filtered rail
-       VDDI (4.8), the output's decoupling on VSSD (4.9).
+       VDDI (4.8), the output's decoupling on a return pin of its own,
+       VSSDO, with a damped bypass from VDDO to VSSO in lna_buffer (4.9).
      - package_vdd_rejection and package_vddo_rejection at every corner
    * - W2
      - lna_gain's block row was set from an old budget.
