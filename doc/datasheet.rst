@@ -112,10 +112,11 @@ The figures are for the conditions in this table.
 ==============
 
 The rows below are the specification's, with the worst value over each
-row's points. They come from ``signoff run signoff/lna.toml`` on these
-circuits and layouts on 2026-12-24 (``make signoff``, 2256 s of wall time
-beside the run of signoff/lna_core.toml), which ended in SIGNOFF PASS
-with its planted fault caught. lna_ai and lna_dac are simulated from
+row's points. They come from ``signoff run signoff/lna.toml`` in CI
+(``.ci/run``) on a clean clone of these circuits and layouts on
+2026-12-25 (1373 s of wall time beside the run of
+signoff/lna_core.toml), which ended in SIGNOFF PASS with its planted
+fault caught. lna_ai and lna_dac are simulated from
 their extracted layout (Magic, capacitance only, section 7), the other
 blocks from their schematics. The model row compares the Verilog-A model
 fitted from block simulations with the whole chain (doc/model.rst).
@@ -129,67 +130,67 @@ fitted from block simulations with the whole chain (doc/model.rst).
      - Where
    * - S21 at 2.44 GHz, held code
      - 11 dB min
-     - 16.24 dB
+     - 15.44 dB
      - ff_hot, 1.7 V, 85 C
    * - S21 peak offset at the trim point
      - 40 MHz max
-     - 12.7 MHz
-     - sf_hot
+     - 16.6 MHz
+     - ff_hot
    * - Noise figure, 290 K source
      - 6.5 dB max
-     - 5.72 dB
+     - 5.94 dB
      - ss_cold, 1.7 V, 85 C
    * - Noise figure at tt (stretch)
      - 5 dB max
-     - 4.85 dB
+     - 4.94 dB
      - tt
    * - S11, held code
      - -7 dB max
-     - -11.48 dB
+     - -8.15 dB
      - ss_cold, 1.7 V, 85 C
    * - Rollett K, 0.1 to 10 GHz, every code
      - above 1
-     - 118.8
+     - 186.2
      - ss_cold, 1.9 V, -20 C
    * - Ring ratio, every code
      - 0.1 max
-     - 0.0025
+     - 0.0023
      - ss_cold
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0023
+     - 0.0022
      - ss_cold, 1.7 V, 85 C
    * - Settling after the supply ramp
      - 5 us max
-     - 2.36 us
+     - 1.97 us
      - ss_cold
    * - Tone gain after power-up, tt
      - 11 dB min
-     - 19.22 dB
+     - 18.59 dB
      - tt
    * - Tone gain after power-up
      - 11 dB min
-     - 17.30 dB
+     - 16.45 dB
      - ff_hot
    * - Supply power, tt
      - 34 mW max
-     - 20.53 mW
+     - 20.73 mW
      - tt
    * - Input P1dB, tt
      - -30 dBm min
-     - -25.46 dBm
+     - -25.16 dBm
      - tt
    * - S21 under mismatch, 12 samples
      - 11 dB min
-     - 17.15 dB
-     - tt, 85 C, sample 9
+     - 16.79 dB
+     - tt, 85 C, sample 5
    * - Peak offset under mismatch, 12 samples
      - 40 MHz max
-     - 9.3 MHz
-     - tt, sample 9
+     - 12.0 MHz
+     - tt, sample 3
    * - Model against transistors, peak S21
      - 1 dB max
-     - 0.013 dB
+     - 0.139 dB
      - tt
 
 The project's own rows, from the same run and with the same netlists, are
@@ -204,25 +205,24 @@ below. The package rows are in section 6.
      - Where
    * - Edwards-Sinsky mu, 0.1 to 10 GHz, every code
      - 1 min
-     - 1.063
+     - 1.086
      - ff_hot, 1.9 V, -20 C
    * - Largest abs(S11 S22 - S12 S21), every code
      - 1 max
-     - 0.695
+     - 0.560
      - fs_cold, 1.9 V, -20 C
    * - Ring ratio under mismatch, held code, 12 samples
      - 0.1 max
-     - 0.0014
-     - tt, 85 C, sample 12
+     - 0.0015
+     - tt, 85 C, sample 6
    * - Gain drift over the last 50 ns of each compression step
      - 0.1 dB max
-     - 0.024 dB
+     - 0.014 dB
      - tt
 
 The rows of the drawn core come from ``signoff run
-signoff/lna_core.toml`` in the same ``make signoff`` (1430 s of wall
-time, SIGNOFF PASS), on the extracted lna_ai and lna_dac. DRC, LVS and
-extraction pass on both cells, and both planted faults are caught.
+signoff/lna_core.toml`` in the same CI run, on the extracted lna_ai and
+lna_dac. DRC, LVS and extraction pass on both cells.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ extraction pass on both cells, and both planted faults are caught.
      - Where
    * - Gain at X within 1 dB of small signal to 150 mV peak, held code
      - 1 dB max
-     - 0.969 dB
+     - 0.915 dB
      - fs_cold
    * - Ringing at X and RFOUT after a pulse, codes 0 to 31
      - 0.1 max
@@ -246,8 +246,8 @@ extraction pass on both cells, and both planted faults are caught.
 
 The supply power includes the 0.1 mW of the bias reference of the
 testbench. The compression point is read with the bias settled: a quick
-20 ns sweep gives -26.41 dBm, and three steps of 180 ns about it give
--25.46 dBm.
+20 ns sweep gives -26.05 dBm, and three steps of 180 ns about it give
+-25.16 dBm.
 
 4. Trim and curves
 ==================
@@ -278,7 +278,11 @@ end. In the package of section 6 they are 14, 23, 8, 14 and 15.
 
 The curves in this section come from ``make curves`` on 2026-12-24
 (benches/curves.toml, lna_ai and lna_dac extracted, the other blocks
-schematic) unless they name the model. The plot below gives the S21 peak
+schematic) unless they name the model. They are of the circuits before
+the ESD leaf, the new pins, the input stage's rail filter, the
+follower's gate stopper, lna_trim_bias and the feedback resistor of about
+500 ohm, and were not run again for this edition: the trim codes, S11
+and NF have moved since (sections 3 and 6 give the present figures). The plot below gives the S21 peak
 frequency at every code at the trim point, with the process and RC of
 each corner. The peak rises with the code at every corner, and 2.44 GHz
 is crossed between codes 8 and 9 at ff_hot and between codes 26 and 27 at
@@ -307,7 +311,7 @@ within 0.27 dB of those points at tt.
 .. image:: s21_temperature.png
 
 The compression curve below is the model's at tt. It compresses 2.0 dB
-later than the transistors, whose settled IP1dB of -25.46 dBm (section 3)
+later than the transistors, whose settled IP1dB (-25.16 dBm in section 3)
 is the figure to use, because the model limits only the gm stage
 (doc/model.rst, section 3).
 
@@ -454,9 +458,9 @@ resistance (733 to 1467 ohm).
 
 The figures of the package testbench at the five corners are listed
 below, each at the corner's own supply and temperature. They come from
-``signoff sim signoff/lna.toml package --corner C --at ground_nh=G`` run
-on 2026-12-25 with lna_ai and lna_dac extracted and the other blocks
-from their schematics. The rail impedance is the largest magnitude
+the package bench of ``signoff run signoff/lna.toml`` in CI on a clean
+clone on 2026-12-25 (section 3), with lna_ai and lna_dac extracted and
+the other blocks from their schematics. The rail impedance is the largest magnitude
 between the die's rails from 0.1 to 10 GHz, at the held code.
 
 .. list-table::
@@ -470,124 +474,124 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - sf_hot
      - fs_cold
    * - Rollett K, 0.1 to 20 GHz, every code, 0.2 nH
-     - above 1
-     - 3.75
-     - 4.00
-     - 3.51
-     - 2.97
-     - 4.86
+     - 1 min
+     - 3.42
+     - 3.70
+     - 3.15
+     - 2.77
+     - 4.33
    * - mu, same span, 0.2 nH
-     - above 1
-     - 1.015
-     - 1.015
+     - 1 min
      - 1.014
-     - 1.016
+     - 1.015
+     - 1.013
+     - 1.015
      - 1.013
    * - Largest abs(S22), same span, 0.2 nH
-     - below 1
-     - 0.985
+     - 1 max
+     - 0.986
      - 0.985
      - 0.986
-     - 0.984
+     - 0.985
      - 0.987
    * - Rollett K, every code, 0.5 nH
-     - above 1
-     - 1.49
-     - 1.49
+     - 1 min
      - 1.48
-     - 1.38
-     - 1.63
+     - 1.50
+     - 1.46
+     - 1.39
+     - 1.61
    * - mu, every code, 0.5 nH
-     - above 1
+     - 1 min
+     - 1.027
      - 1.031
-     - 1.034
+     - 1.022
      - 1.028
-     - 1.033
-     - 1.028
+     - 1.024
    * - Largest abs(S22), 0.5 nH
-     - below 1
-     - 0.968
-     - 0.966
-     - 0.970
-     - 0.965
+     - 1 max
      - 0.971
-   * - S21 at 2.44 GHz
+     - 0.968
+     - 0.974
+     - 0.968
+     - 0.974
+   * - S21 at 2.44 GHz, held code (dB)
      - 11 dB min
-     - 16.47
-     - 16.09
-     - 14.56
-     - 15.12
-     - 17.13
-   * - S11 at 2.44 GHz
+     - 17.16
+     - 16.16
+     - 15.27
+     - 15.81
+     - 17.58
+   * - S11, held code (dB)
      - -7 dB max
-     - -17.96
-     - -13.95
-     - -14.19
-     - -15.74
-     - -20.20
-   * - Noise figure
+     - -15.03
+     - -11.27
+     - -13.49
+     - -13.19
+     - -17.33
+   * - Noise figure (dB)
      - 6.5 dB max
-     - 5.14
-     - 4.85
-     - 5.79
-     - 5.89
-     - 4.47
+     - 4.91
+     - 4.67
+     - 5.50
+     - 5.64
+     - 4.27
    * - Peak offset at the trim point (MHz)
      - 40 max
-     - 10.4
-     - 3.8
-     - 14.4
-     - 10.9
-     - 0.1
+     - 5.3
+     - 1.6
+     - 12.0
+     - 1.5
+     - 6.3
    * - Trim code
      - 
-     - 14
-     - 24
-     - 7
-     - 12
-     - 16
+     - 15
+     - 28
+     - 8
+     - 13
+     - 18
    * - Codes to spare
      - 3 min
-     - 14
-     - 7
-     - 7
-     - 12
      - 15
+     - 3
+     - 8
+     - 13
+     - 13
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0011
-     - 0.0016
-     - 0.0006
      - 0.0013
-     - 0.0010
+     - 0.0020
+     - 0.0007
+     - 0.0015
+     - 0.0012
    * - 1 V on the board's VDD, at RFOUT (dB down)
      - 20 min
+     - 27.9
+     - 31.8
      - 28.4
-     - 30.9
-     - 29.2
-     - 31.4
-     - 26.1
+     - 30.5
+     - 26.2
    * - 1 V on the board's VDDO, at RFOUT (dB down)
      - 20 min
-     - 24.9
      - 25.2
-     - 24.9
-     - 25.3
-     - 24.8
+     - 25.6
+     - 25.1
+     - 25.4
+     - 25.2
    * - Rail impedance, VDD to VSSD (ohm)
      - 
-     - 3.02
-     - 3.22
-     - 2.89
-     - 3.05
-     - 2.99
+     - 3.01
+     - 3.21
+     - 2.88
+     - 3.04
+     - 2.98
    * - Rail impedance, VDDO to VSSO (ohm)
      - 
-     - 4.82
+     - 4.83
      - 4.25
      - 5.68
      - 4.79
-     - 4.84
+     - 4.85
 
 K, mu and abs(S22) are worst at code 0 at every corner. mu stays within
 a few percent of 1 at the low end of the sweep, where the output's DC
@@ -983,13 +987,16 @@ on G/gm are estimated in design note 3.8.
 8. Known limitations
 ====================
 
-- The gain at X expands by up to 0.97 dB to 150 mV peak at fs_cold,
+- The gain at X expands by up to 0.92 dB to 150 mV peak at fs_cold,
   inside the 1 dB row of the drawn core but with little margin (section 3).
   In a scratch run of that bench at fs_cold with a 10 ps largest step
-  instead of its 20 ps, the figure read 0.978 dB against the 0.969 dB
-  that signoff/lna_core.toml gives on the extracted lna_ai and lna_dac,
-  so about 0.01 dB of the 0.03 dB margin is the bench's time step
-  (design note 2.12).
+  instead of its 20 ps, on an earlier circuit, the figure read 0.978 dB
+  against 0.969 dB with 20 ps, so about 0.01 dB of the margin is the
+  bench's time step (design note 2.12).
+- The package testbench at ss_cold trims to code 28, with exactly the
+  three codes in reserve that its row asks for (section 6): the longer
+  feedback resistor of design note 1.23 moved the trim codes up by about
+  four at ss_cold in the package.
 - The active inductor's loaded Q at X is 0.5 to 1.2 over the corners and
   codes (the lna_ai block bench, doc/crossings.rst), not the 3 planned,
   because G/gm must stay above 1 at fs and -20 C (design note 3.9). The S21 peak is
@@ -999,8 +1006,8 @@ on G/gm are estimated in design note 3.8.
   1.13). That margin has not been measured again since the active
   inductor was re-centred.
 - lna_gain runs 2.4 mA instead of the 1.2 mA planned, and the input
-  stage's current follows the process and temperature from 2.63 to
-  5.11 mA (section 5).
+  stage's current follows the process and temperature from 2.59 to
+  4.96 mA (section 5).
 - Only lna_ai and lna_dac are drawn. The substrate between the ground
   taps is a floorplan estimate in the package testbench (section 6), not
   an extraction.
@@ -1013,3 +1020,5 @@ on G/gm are estimated in design note 3.8.
 - The behavioural model compresses 2.0 dB later than the transistors at
   tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
   model picks one code lower at four corners (doc/model.rst, section 3).
+- CI takes about 140 CPU-minutes on a clean clone, above its target of
+  120 (design note 2.15).

@@ -792,15 +792,15 @@ shows a negative resistance at RFOUT from 8 to 20 GHz. Two changes went
 in together: the package testbench now puts RFOUT behind its own pad and
 bondwire, as RFIN is, and lna_buffer has a gate stopper of about 200 ohm
 (XRG), which lets the gate follow the source through Cgs above about
-7 GHz. The figures between the two changes were not kept. With both, and
-the ESD leaf of section 6 in place, the package testbench reads K of
-3.174 and 3.079, mu of 1.025 and 1.025 and abs(S22) of 0.975 and 0.975
-at 0.2 nH (tt and ff_hot), and K of 1.547, mu of 1.032 and abs(S22) of
-0.957 at 0.5 nH at ff_hot, all over 0.1 to 20 GHz at every code
-(``signoff sim signoff/lna.toml package --corner C --at ground_nh=G``,
-lna_ai and lna_dac extracted). mu sits within 3 % of 1 at every point
-run; its smallest value is at code 0 and at the low end of the sweep,
-where abs(S22) is largest.
+7 GHz. The figures between the two changes were not kept. With both,
+the ESD leaf of section 6, the output's decoupling of note 4.9 and the
+stopper at 150 ohm (note 1.23), the package bench of CI on a clean clone
+(2026-12-25, lna_ai and lna_dac extracted) reads, over 0.1 to 20 GHz at
+every code and the five corners, K of 2.77 or more, mu of 1.013 or more
+and abs(S22) of 0.987 or less at 0.2 nH, and K of 1.39 or more, mu of
+1.022 or more and abs(S22) of 0.974 or less at 0.5 nH. mu sits within
+3 % of 1 at 0.2 nH; its smallest value is at code 0 and at the low end
+of the sweep, where abs(S22) is largest.
 
 4.8 Supply ripple through the current-reuse PMOS
 ------------------------------------------------
@@ -810,9 +810,11 @@ but a 1 V tone at 2.44 GHz on the board's VDD still reached RFOUT only
 the ripple straight to OUT. XMP now sits on VDDI, behind 20 ohm (five
 units of res_high_po in parallel) with a 20 pF MIM to the stage's own
 ground. The drop is 50 to 100 mV at 2.6 to 5.1 mA. The package testbench
-then reads 27.761 dB at tt and 27.852 dB at ff_hot on VDD, and 20.468 and
+then read 27.761 dB at tt and 27.852 dB at ff_hot on VDD, and 20.468 and
 21.443 dB on VDDO, where the follower's drain and the VDDO wire set the
-figure (``signoff sim signoff/lna.toml package``, 0.2 nH).
+figure (``signoff sim signoff/lna.toml package``, 0.2 nH); note 4.9 took
+VDDO further. In the final design the package bench of CI reads 26.2 to
+31.8 dB on VDD and 25.1 to 25.6 dB on VDDO over the five corners.
 
 4.9 Output ripple through VSSO
 ------------------------------

@@ -11,27 +11,27 @@ medband-ailna is a single-ended receive LNA for 2.44 GHz on SKY130 (sky130A, 1.8
 
 ## 1. Results
 
-The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` on these circuits and layouts on 2026-12-24. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
+The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` in CI (`.ci/run`) on a clean clone of these circuits and layouts on 2026-12-25. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
 
 | Row | Condition | Limit | Worst | At |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 16.24 dB | ff_hot, 1.7 V, 85 C |
-| Peak offset | trim point, each corner | 40 MHz max | 12.7 MHz | sf_hot |
-| Noise figure | 290 K source, 45 points | 6.5 dB max | 5.72 dB | ss_cold, 1.7 V, 85 C |
-| Noise figure, stretch | tt | 5 dB max | 4.85 dB | tt |
-| S11 | held code, 45 points | -7 dB max | -11.48 dB | ss_cold, 1.7 V, 85 C |
-| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 118.8 | ss_cold, 1.9 V, -20 C |
-| Ring ratio | pulse, 32 codes | 0.1 max | 0.0025 | ss_cold |
-| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0023 | ss_cold, 1.7 V, 85 C |
-| Settling | supply ramp of 1 us | 5 us max | 2.36 us | ss_cold |
-| Tone gain after power-up | every corner | 11 dB min | 17.30 dB | ff_hot |
-| Power | tt | 34 mW max | 20.53 mW | tt |
-| Input P1dB | tt, bias settled | -30 dBm min | -25.46 dBm | tt |
-| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 17.15 dB | tt, 85 C |
-| Peak offset under mismatch | 12 samples | 40 MHz max | 9.3 MHz | tt |
-| Model against transistors, peak S21 | tt | 1 dB max | 0.013 dB | tt |
+| S21 at 2.44 GHz | held code, 45 points | 11 dB min | 15.44 dB | ff_hot, 1.7 V, 85 C |
+| Peak offset | trim point, each corner | 40 MHz max | 16.6 MHz | ff_hot |
+| Noise figure | 290 K source, 45 points | 6.5 dB max | 5.94 dB | ss_cold, 1.7 V, 85 C |
+| Noise figure, stretch | tt | 5 dB max | 4.94 dB | tt |
+| S11 | held code, 45 points | -7 dB max | -8.15 dB | ss_cold, 1.7 V, 85 C |
+| Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 186.2 | ss_cold, 1.9 V, -20 C |
+| Ring ratio | pulse, 32 codes | 0.1 max | 0.0023 | ss_cold |
+| Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0022 | ss_cold, 1.7 V, 85 C |
+| Settling | supply ramp of 1 us | 5 us max | 1.97 us | ss_cold |
+| Tone gain after power-up | every corner | 11 dB min | 16.45 dB | ff_hot |
+| Power | tt | 34 mW max | 20.73 mW | tt |
+| Input P1dB | tt, bias settled | -30 dBm min | -25.16 dBm | tt |
+| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 16.79 dB | tt, 85 C |
+| Peak offset under mismatch | 12 samples | 40 MHz max | 12.0 MHz | tt |
+| Model against transistors, peak S21 | tt | 1 dB max | 0.139 dB | tt |
 
-Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows: K, S21, S11, NF, peak offset, three codes to spare and the ring ratio with the supply and ground through bondwires (worst K 2.35 at ff_hot), mu and abs(Delta) at every code, the ring ratio under mismatch, and a settled compression reading. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.97 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item.
+Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows. In the package, with each supply, ground and RF pin through its own bondwire, K, mu and abs(S22) hold to 20 GHz at every code with every ground wire at 0.2 nH and at 0.5 nH (worst K 1.39 at sf_hot, 0.5 nH), and S21, S11, NF, peak offset, codes to spare (three at ss_cold, the row's limit), the ring ratio and the rejection of a 1 V tone on the board's VDD and VDDO (at least 26.2 and 25.1 dB down against 20) are met at every corner; mu and abs(Delta) hold at every code, the ring ratio under mismatch and a settled compression reading too. `make package-sweep` keeps K and mu above 1 up to 1.5 nH of ground wire at tt and 1.1 nH at ff_hot. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.92 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item. CI takes about 140 CPU-minutes, above its target of 120 (`doc/design_notes.rst`, 2.15).
 
 ## 2. Pins
 
@@ -41,7 +41,10 @@ Every row is met, and both configurations end in SIGNOFF PASS. The same run meet
 | VSS | ground | |
 | VDDO | supply | lna_buffer's own supply, bonded apart from VDD and tied to it on the board |
 | VSSO | ground | lna_buffer's own ground, bonded apart from VSS and tied to it on the board |
-| RFIN | input | from the pad, DC level set by the input stage (about 0.8 V) |
+| VSSI | ground | lna_input's own ground, to which RFIN is referred |
+| VSSD | ground | return of the decoupling on VDD |
+| VSSDO | ground | return of the decoupling on VDDO |
+| RFIN | input | from the pad, DC level set by the input stage (about 0.5 V at tt) |
 | RFOUT | output | 50 ohm, AC-coupled inside by 10 pF |
 | IBIAS | input | current into the pin from a constant-gm reference, 20 uA at tt |
 | TRIM4 to TRIM0 | input | static 1.8 V CMOS trim code, TRIM4 is the MSB |
