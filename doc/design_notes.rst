@@ -476,9 +476,10 @@ such runs sharing the 8 cores), in CPU seconds, user and system: sparam
 -20 and 85 C and 12 at the trim point), stability 393 (nine points of 32
 codes), dac 481 (12 samples), ai 346, kick 273, package 80 (0.2 and
 0.5 nH), powerup 63 and ai_kick 40; p1db (tt only) took 269 s up to the
-failure of note 6.3, and about 500 s in full. At five corners that is
-about 210 CPU-minutes before the unit tests, the layout and the
-extraction.
+failure of note 6.3, and about 500 s in full. Five times these would be
+about 210 CPU-minutes, more than the 140 that CI measured below: the
+runs shared the cores with up to eight others and with hand decks, so
+their figures rank the benches rather than add up to CI's time.
 
 dac_step reset the deck, which parses it again, at each of the 32 codes;
 it now resets once a corner and changes the code by its trim sources, as
@@ -496,7 +497,17 @@ lies in the operating points and ring transients of the whole chain,
 whose extracted lna_dac holds 1047 of its 1172 transistors and diodes;
 a bench that starts each code from the last solution is the next step.
 
-CI_FIGURES
+CI on a clean clone of commit 45b0c17 with an empty HOME (``git clone .
+../clean && bash .ci/run``), alone on the 8 cores, took 1366 s of wall
+time and 139.9 CPU-minutes (8393 s, user and system, children included),
+and both configurations ended in SIGNOFF PASS: signoff/lna.toml in
+1357 s (30 of 30 rows, its fault caught) and signoff/lna_core.toml in
+711 s beside it (4 of 4 rows, DRC, LVS and extraction, both faults
+caught, 122 s of them). The run before it, on commit 76705d3, took 1379 s
+and 140.5 CPU-minutes with the same figures, but its lna_core faults
+check stopped because the ai_loss_cell patch no longer applied to the
+edited comments of lna_ai; the patch was made again on the present cell.
+CI stays above its target of 120 CPU-minutes by about 20.
 
 3. Layout
 =========
