@@ -38,8 +38,11 @@ XRB    RFOUT VSSO   VSSO   sky130_fd_pr__res_high_po w=0.35 l=22
 * down near 12 V, well past the thin oxide. Its drain junction takes the
 * other polarity. 1290 um is the width of the NMOS clamp in the kit's
 * 1.8 V ground pad (sky130_fd_io__top_ground_lvc_wpad, 1262 um). The
-* fingers are at the width that the model is characterised for, and m=
-* scales the leakage and capacitance as 32 copies would.
+* fingers are at the width that the model is characterised for. ngspice
+* passes m=32 to the kit cell's one MOSFET: on its own at tt its drain
+* leakage and capacitance at 1.8 V read 32 times those of m=1, and the
+* model has no mismatch terms, so one draw for 32 copies loses nothing
+* (design notes, 6.4).
 XCL    VDD   VSS   VSS   VSS  sky130_fd_pr__esd_nfet_01v8 w=40.31 l=0.165 nf=1 m=32
 + ad=80.62 as=11.69 pd=84.62 ps=81.2
 XCLO   VDDO  VSSO  VSSO  VSSO sky130_fd_pr__esd_nfet_01v8 w=40.31 l=0.165 nf=1 m=32

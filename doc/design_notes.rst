@@ -201,8 +201,8 @@ RFIN diode. The constant-gm servo has that state whenever both its
 mirrors start dry, and the diodes' leakage was enough to choose it.
 lna_input_servo now has a start-up path: while SG sits below threshold a
 weak PMOS pull-up (XSUP) lifts SU and XSU pulls PGB down; once the stage
-carries current SG is near 0.8 V, XSUN holds SU at VSS and XSU is off. The same run
-then trims to code 18 with the peak 1.574 MHz off, S21 19.138 dB, S11
+carries current SG is near 0.8 V, XSUN holds SU at VSS and XSU is off.
+The same run then trims to code 18 with the peak 1.574 MHz off, S21 19.138 dB, S11
 -15.975 dB, NF 4.546 dB and a ring ratio of 0.00070 (sparam, tt, -20 C,
 schematic with the extracted core).
 
@@ -255,9 +255,10 @@ stayed. The feedback resistor is the lever of the match: at l of 2.8,
 S11 -13.34, -12.19 and -10.85 dB. With the stopper at 100 ohm, RF at 2.9
 and 3.0 um read 4.983 and 4.951 dB with S11 -12.92 and -12.53 dB, and
 with the 40 pF MIM as well 4.963 dB at 2.9 um. The rail filter's MIM
-stays at 20 pF, since 40 pF took back only 0.02 dB for twice the area. XRS in the
-servo keeps its 5 um, so the stage's gm stays where it was and gm times
-RF rises with RF.
+stays at 20 pF, since 40 pF took back only 0.02 dB for twice the area.
+XRS in the servo keeps its 5 um, so the stage's gm stays where it was and
+gm times RF rises with RF.
+
 With RF at 3.0 um and the stopper at 100 ohm ``signoff sim
 signoff/lna.toml sparam`` read NF 4.951 dB at tt (nf_typical) and S11 no
 worse than -8.404 dB, at ss_cold, 1.7 V and 85 C, against -10.02 dB
@@ -476,10 +477,9 @@ such runs sharing the 8 cores), in CPU seconds, user and system: sparam
 -20 and 85 C and 12 at the trim point), stability 393 (nine points of 32
 codes), dac 481 (12 samples), ai 346, kick 273, package 80 (0.2 and
 0.5 nH), powerup 63 and ai_kick 40; p1db (tt only) took 269 s up to the
-failure of note 6.3, and about 500 s in full. Five times these would be
-about 210 CPU-minutes, more than the 140 that CI measured below: the
-runs shared the cores with up to eight others and with hand decks, so
-their figures rank the benches rather than add up to CI's time.
+failure of note 6.3, and about 500 s in full. They rank the benches but
+do not add up to CI's time: the mismatch samples run at tt only, and the
+runs shared the cores with up to eight others and with hand decks.
 
 dac_step reset the deck, which parses it again, at each of the 32 codes;
 it now resets once a corner and changes the code by its trim sources, as
@@ -940,3 +940,15 @@ of the ground links; the p1db bench then read an IP1dB of -24.58 dBm and
 a settling drift of 0.015 dB at tt (copy of the run's netlist), and
 RFOUT's capacitance fell from 102 to 78 fF at tt (esd_transmit).
 
+6.4 Rail clamps written with m=
+-------------------------------
+Each rail clamp is one instance of the kit's sky130_fd_pr__esd_nfet_01v8
+cell with m=32, and m= on a subcircuit instance is not always carried to
+the devices inside, while 32 copies of one instance would share one
+mismatch draw. A hand deck at tt (the cell alone, drain at 1.8 V, gate,
+source and body at 0 V) read a drain current of 3.80 pA and a drain
+capacitance at 2.44 GHz of 80.9 fF with m=1, and 121.6 pA and 2587 fF
+with m=32, 32.0 times both, and the inner device reported m = 32. The
+kit's model of that device carries no mismatch parameters, so a single
+draw for the 32 fingers changes nothing. The clamps stay written with
+m=32; the drawing of the leaf will give them their fingers.

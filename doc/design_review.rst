@@ -259,7 +259,9 @@ and the plan's section 9 and its work items by hand estimate. The
 findings are listed below with their state in this design. Rows marked
 open belong to the modes (power-down, the shared pad, the low-gain step
 and the tester's trim) or to the drawing of every leaf, and are not built
-yet; signoff/pending lists them.
+yet. They come from the plan's section 9, beyond the specification, so
+signoff/pending, which holds the specification's open items, does not
+list them.
 
 .. list-table::
    :header-rows: 1

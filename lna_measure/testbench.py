@@ -16,9 +16,10 @@ TRIM_SWEEP = (1.2e9, 3.8e9, 131)
 KICK_AT = 1e-9
 LATE_START = 10e-9
 
-# The late window runs 5 ns, from 10 to 15 ns after the kick, long enough for
-# a full period of a mode down to 200 MHz. A 40 ps step cap keeps 10 points a period at
-# 2.44 GHz, and the step control shortens it wherever a mode rings.
+# The late window runs 5 ns, from 10 to 15 ns after the kick, long enough
+# for a full period of a mode down to 200 MHz. A 40 ps step cap keeps 10
+# points a period at 2.44 GHz, and the step control shortens it wherever a
+# mode rings.
 RING_STOP = 15e-9
 RING_STEP = 40e-12
 

@@ -34,7 +34,8 @@ UNIT_CELL = """\
 * current source, 3 uA on VBN from the 2u/0.5u lna_bias finger, 4 uA on
 * the rail of lna_trim_bias that lna_top gives it
 * Long and wide for matching and to stay clear of the narrow-width
-* effect, so the unit holds 2.92 to 3.05 uA over the process corners.
+* effect, so on VBN the unit holds 2.92 to 3.05 uA over the process
+* corners.
 XMCS   NS    VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2.37 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
