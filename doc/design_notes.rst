@@ -509,6 +509,43 @@ check stopped because the ai_loss_cell patch no longer applied to the
 edited comments of lna_ai; the patch was made again on the present cell.
 CI stays above its target of 120 CPU-minutes by about 20.
 
+2.16 Operating point lost in the input stage's servo
+----------------------------------------------------
+Counting ngspice's iterations (``rusage totiter``) on the stability deck
+at tt, -20 C and 1.8 V showed why its operating points were slow. Newton's
+iteration from ngspice's starting point needs 286 steps there, so it
+fails at its limit of 100, and dynamic gmin stepping then takes the
+operating point in 284 steps in all. Held at the values of one solution,
+the nodes of lna_input's servo loop alone (PGB, PG, SG and the servo's
+five inner nodes) bring it to 22 steps. The bias reference's nodes
+alone bring it to 89, and those with lna_bias's nodes added not below
+the limit. The servo's loop, which also balances with no current (note
+1.21), is where the iteration wanders.
+
+The testbench parts lna_testbench.spice and package.spice now carry a
+``.nodeset`` on those eight nodes, from tt at -20 C and 1.8 V, with PGB,
+PG and SY referred to VDD. A first try with fixed values failed over to
+gmin stepping at 1.9 V, where PGB sits 0.16 V higher. With the supply
+referred seed, the operating points of nine points at tt and of seven
+at the corners' extremes (ss_cold, -20 C, 1.7 V to ff_hot, 85 C, 1.9 V)
+took 22 to 30 steps, and PGB landed within 70 uV of the value found
+without the seed, so the solution is the same.
+
+On one bench at tt each way, old parts against new (``signoff sim ...
+--corner tt``, CPU seconds, user and system): stability 433 and 283,
+package 78 and 58, kick 172 and 165, and one sparam run at 1.8 V and
+27 C 18.5 and 14.5. The figures agreed to four or five digits: K at most
+0.04 apart in 481, delta 0.0002, the package's peak offset 5.300 and
+5.303 MHz, sparam's 9.582 and 9.585 MHz, ring ratios and every other
+printed figure the same.
+
+Tried and left: ``.options rshunt=1e12`` let the iteration converge at
+some points and not at others (timings 30 % better to 30 % worse at
+three points of tt), and moved the inner nodes of the DAC's dummies by
+25 mV. ``.options bypass=1`` saved 7 % of a kick run and moved its traces
+by 0.3 mV. Changing the code in the kick deck with alter instead of
+alterparam and reset gave the same traces but took 30 % longer.
+
 3. Layout
 =========
 
