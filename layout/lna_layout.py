@@ -307,7 +307,7 @@ class UnitCell:
     The cell is drawn for rows that are mirrored in turn, so VSS sits on the
     bottom edge and VDD on the top edge, each rail shared with the next row.
     A strip reaches its net through a via that the array draws, to a met3
-    track or to a rail, so one cell serves base, bit and dummy units.
+    track or to a rail, so one cell serves base and bit units.
 
     The NMOS row holds, left to right, the two inverter NMOS, the two
     switches, the cascode XMCC and the current source XMCS. XMCC and XMCS
@@ -322,6 +322,7 @@ class UnitCell:
     TRACKS = ["VBN", "VCAS", "VBPL", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
     TRACK_WIDTH = 0.4
     TRACK_PITCH = 0.7
+    CASCODE_X = 5.3
 
     def __init__(self, layout, devices):
         self.canvas = canvas = Canvas(layout, "lna_dac_cell")
@@ -332,25 +333,14 @@ class UnitCell:
         # Every cut in the cell carries at most one unit's current (UNIT_MA), so one is enough.
 
         # rails and taps
-        canvas.hline("met1", 0, width, 0, self.RAIL)
-        canvas.hline("met1", 0, width, height, self.RAIL)
-        for y, implant in ((0, "psdm"), (height, "nsdm")):
-            canvas.hline("tap", 0.2, width - 0.2, y, 0.41)
-            canvas.hline(implant, 0, width, y, 0.65)
-            canvas.hline("li", 0.2, width - 0.2, y, 0.17)
-            x = 0.45
-            while x <= width - 0.45:
-                canvas.square("licon", x, y, 0.17)
-                canvas.square("mcon", x, y, 0.17)
-                x += 0.5
-        canvas.box("nwell", 0, 3.1, width, height + 0.4)
+        self.frame(canvas)
 
         # NMOS row, diffusion bottoms at y = 1.0
         base_y = 1.0 - (switch.diff.bottom)
         inverter_x = [0.9, 2.0]
         switch_x = [3.1, 4.2]
-        cascode_x = 5.3
-        source_x = cascode_x + cascode.diff.right + 0.34
+        cascode_x = self.CASCODE_X
+        source_x = self.source_x(cascode)
         for x in inverter_x + switch_x:
             canvas.place(switch.cell, x, base_y)
         canvas.place(cascode.cell, cascode_x, 1.0 - cascode.diff.bottom)
@@ -457,10 +447,76 @@ class UnitCell:
         canvas.hline("met1", self.strips["D"], gate_x(inverter_x[0]), d_y, 0.32)
         canvas.via1(self.strips["D"], d_y)
 
+    @classmethod
+    def frame(cls, canvas):
+        """Rails, taps and n-well, which the dummy shares."""
+        width, height = cls.WIDTH, cls.HEIGHT
+        canvas.hline("met1", 0, width, 0, cls.RAIL)
+        canvas.hline("met1", 0, width, height, cls.RAIL)
+        for y, implant in ((0, "psdm"), (height, "nsdm")):
+            canvas.hline("tap", 0.2, width - 0.2, y, 0.41)
+            canvas.hline(implant, 0, width, y, 0.65)
+            canvas.hline("li", 0.2, width - 0.2, y, 0.17)
+            x = 0.45
+            while x <= width - 0.45:
+                canvas.square("licon", x, y, 0.17)
+                canvas.square("mcon", x, y, 0.17)
+                x += 0.5
+        canvas.box("nwell", 0, 3.1, width, height + 0.4)
+
+    @classmethod
+    def source_x(cls, cascode):
+        return cls.CASCODE_X + cascode.diff.right + 0.34
+
     def tracks(self):
         """Track centres from the VSS edge, in the order of TRACKS."""
         first = self.STRIP_GAP + 0.08 + self.TRACK_WIDTH / 2
         return {name: first + index * self.TRACK_PITCH for index, name in enumerate(self.TRACKS)}
+
+
+class DummyCell:
+    """lna_dac_dummy, the edge ring's stand-in for a unit.
+
+    It keeps the unit's frame and its cascode XMCC and current source XMCS
+    where the unit has them, so the outer units of the array see the same
+    poly and diffusion as the inner ones. Switches and inverters are left
+    out. Every terminal of both devices goes to the VSS rail inside the
+    cell, so it needs no strip and no wiring from the array.
+
+    LVS drops devices shorted this way, so it cannot tell a missing dummy.
+    """
+
+    def __init__(self, layout, devices):
+        self.canvas = canvas = Canvas(layout, "lna_dac_dummy")
+        source, cascode = devices["unit_source"], devices["unit_cascode"]
+
+        # rails and taps
+        UnitCell.frame(canvas)
+
+        # XMCC and XMCS as in the unit
+        cascode_x = UnitCell.CASCODE_X
+        source_x = UnitCell.source_x(cascode)
+        canvas.place(cascode.cell, cascode_x, 1.0 - cascode.diff.bottom)
+        canvas.place(source.cell, source_x, 1.0 - source.diff.bottom)
+        canvas.box("nsdm", cascode_x + cascode.diff.left - 0.125, 1.0 - 0.125, source_x + source.diff.right + 0.125,
+                   1.0 + max(source.diff.height(), cascode.diff.height()) + 0.125)
+
+        # drains, NS and the source to the rail
+        n_bottom = 1.0
+        col_width = cascode.columns[0].width()
+        cascode_cols = [cascode_x + box.center().x for box in cascode.columns]
+        source_cols = [source_x + box.center().x for box in source.columns]
+        canvas.vline("met1", cascode_cols[0], 0, n_bottom + 0.01, col_width)
+        canvas.box("met1", cascode_cols[1], 0, source_cols[0], n_bottom + cascode.diff.height() - 0.1)
+        canvas.vline("met1", source_cols[1], 0, n_bottom, col_width)
+
+        # gates down to the rail on met2
+        for x, device in ((cascode_x, cascode), (source_x, source)):
+            gate_x = x + device.gates[0].center().x
+            pad_y = 1.0 - device.diff.bottom + device.pads[0].center().y + 0.1
+            canvas.via1(gate_x, pad_y)
+            canvas.vline("met2", gate_x, UnitCell.STRIP_GAP, pad_y, UnitCell.STRIP)
+            canvas.via1(gate_x, 0.23)
 
 
 # ==========================================================================
@@ -502,14 +558,13 @@ def dac_sites(unit):
 
 
 def site_nets(group):
-    if group == "dummy":
-        return {"D": "VSS", "OUT": "VDD", "VBN": "VSS", "VCAS": "VCAS"}
     enable = "VDD" if group == "base" else f"TRIM{group}"
     return {"D": enable, "OUT": "VBPL", "VBN": "VBN", "VCAS": "VCAS"}
 
 
 def draw_dac(layout, devices):
     unit = UnitCell(layout, devices)
+    dummy = DummyCell(layout, devices)
     top = Canvas(layout, "lna_dac")
     rows, columns = ARRAY_ROWS, ARRAY_COLUMNS
     width, height = unit.WIDTH, unit.HEIGHT
@@ -526,12 +581,15 @@ def draw_dac(layout, devices):
     trunk_x = {name: -3.8 - index * 1.6 for index, name in enumerate(trunk_order)}
     array_top = rows * height
 
-    # units, rows mirrored in turn
+    # units and dummies, rows mirrored in turn
     for index in range(rows * columns):
         row, column = divmod(index, columns)
         x = column * width
-        top.place(unit.canvas, x, row_y(row, 0), mirror_y=row % 2 == 1)
-        for strip, net in site_nets(sites[row, column]).items():
+        group = sites[row, column]
+        top.place(dummy.canvas if group == "dummy" else unit.canvas, x, row_y(row, 0), mirror_y=row % 2 == 1)
+        if group == "dummy":
+            continue
+        for strip, net in site_nets(group).items():
             strip_x = x + unit.strips[strip]
             if net in tracks:
                 top.via2(strip_x, row_y(row, tracks[net]), UNIT_MA)    # 1 x via2, 0.005 mA

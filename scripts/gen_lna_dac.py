@@ -4,9 +4,9 @@
 # ==========================================================================
 """Write the 5-bit current-steering trim DAC as a flat SPICE subcircuit.
 
-The unit cell below is hand-written. The array of 24 base cells, 62 binary
-cells (two a step of the code) and 44 dummies is typed out here so that no
-instance carries m=.
+The unit cell and the dummy below are hand-written. The array of 24 base
+cells, 62 binary cells (two a step of the code) and 44 dummies is typed out
+here so that no instance carries m=.
 """
 
 import argparse
@@ -62,6 +62,24 @@ XMIN2  DON   DOFF  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 .ends lna_dac_cell
 """
 
+DUMMY_CELL = """\
+* --------------------------------------------------------------------------
+* dummy, the unit's current source and cascode only
+* --------------------------------------------------------------------------
+* Every terminal sits on VSS, so no node floats and no current flows.
+.subckt lna_dac_dummy VSS
+
+* current source, the unit's XMCS, so the edge units see its diffusion
+XMCS   VSS   VSS   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2.37 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* cascode, the unit's XMCC for the same reason
+XMCC   VSS   VSS   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 nf=1
++ ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+
+.ends lna_dac_dummy
+"""
+
 TOP_HEAD = """\
 * --------------------------------------------------------------------------
 * DAC top, (24 + 2 code) units into the VBPL diode
@@ -92,12 +110,16 @@ XMNC   VCAS  VCAS  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=LCAS nf=1
 """
 
 
-def instance(name, enable, out, vbn="VBN"):
-    return f"X{name:<6} VDD VSS {vbn} VCAS {enable} {out} lna_dac_cell\n"
+def instance(name, enable, out):
+    return f"X{name:<6} VDD VSS VBN VCAS {enable} {out} lna_dac_cell\n"
+
+
+def dummy(name):
+    return f"X{name:<6} VSS lna_dac_dummy\n"
 
 
 def netlist(cascode_length):
-    lines = [BANNER, "\n", UNIT_CELL, "\n", TOP_HEAD.replace("LCAS", f"{cascode_length:g}")]
+    lines = [BANNER, "\n", UNIT_CELL, "\n", DUMMY_CELL, "\n", TOP_HEAD.replace("LCAS", f"{cascode_length:g}")]
 
     lines.append("\n* base units, always on\n")
     for index in range(BASE_UNITS):
@@ -108,9 +130,9 @@ def netlist(cascode_length):
         for index in range(UNITS_PER_STEP * 2 ** bit):
             lines.append(instance(f"U{bit}{index:02d}", f"TRIM{bit}", "VBPL"))
 
-    lines.append("\n* dummies, source gates at VSS\n")
+    lines.append("\n* dummies\n")
     for index in range(DUMMIES):
-        lines.append(instance(f"UD{index:02d}", "VSS", "VDD", vbn="VSS"))
+        lines.append(dummy(f"UD{index:02d}"))
 
     lines.append("\n.ends lna_dac\n")
     return "".join(lines)
