@@ -741,7 +741,9 @@ into 13 rows of 10, each row mirrored on the one below so that neighbours
 share their VDD or VSS rail. In the unit cell the current source XMCS
 (1.5/2.37 um) and its cascode XMCC (0.72/0.5 um) differ in width, so they
 are two devices side by side in the NMOS row, joined by NS in metal 1.
-The edge ring and two inner corners hold the 44 dummies. The other sites
+The edge ring and two inner corners hold the 44 dummies, each of them a
+cell of the same outline (lna_dac_dummy) that holds only XMCS and XMCC,
+every terminal on VSS. The other sites
 are paired through the array centre and dealt out from the centre
 outwards, so the base units and each bit have their centroid on the centre
 and a share of every radius. A unit reaches its code line, VBN,
@@ -756,13 +758,13 @@ the mirror image of the other side's.
 
 The drawn cells are summarised in this table. The figures come from the
 extracted layout (Magic, capacitance only) of these sources, by
-``make layout`` and then ``signoff run signoff/lna_core.toml`` (the run of
-section 3):
+``make layout`` and then ``signoff run signoff/lna_core.toml --only
+drc,lvs,pex`` on the sources of 2026-12-25 with lna_dac_dummy:
 the size is the cell's bounding box (lna_dac.area_um2 = 14264 um2), the
 wiring capacitance is the pex figure CELL.wiring_fF, and the devices are
 counted in build/signoff/lna_core/netlists/CELL.spice, each finger of
-XMPD and XMNB as one device (LVS merges those and compares 1046 in
-lna_dac).
+XMPD and XMNB as one device (LVS merges those, drops the dummies'
+devices, whose terminals are all on VSS, and compares 703 in lna_dac).
 
 .. list-table::
    :header-rows: 1
@@ -774,14 +776,14 @@ lna_dac).
      - Wiring capacitance
    * - lna_dac
      - 116.4 x 122.5 um
-     - 1047 MOS, 1 MIM
+     - 783 MOS, 1 MIM
      - clean, match
-     - 3287 fF
+     - 2926 fF
    * - lna_ai
      - 79.4 x 117.6 um
      - 71 MOS, 6 MIM, 6 resistors
      - clean, match
-     - 669 fF
+     - 679 fF
 
 The extraction adds the capacitances in this table to the nodes of lna_ai
 and to VBPL. Each is the sum of the extracted wiring capacitors (Cw) on the
@@ -798,58 +800,58 @@ SA and SB each carry the metal-3 bottom plate of a coupling MIM.
      - Largest to another node
      - Total
    * - X
-     - 31.8 fF
-     - 26.5 fF
+     - 32.2 fF
+     - 26.7 fF
      - 79.6 fF to GXB
-     - 160.3 fF
+     - 160.9 fF
    * - XB
-     - 29.1 fF
-     - 24.7 fF
+     - 29.5 fF
+     - 24.8 fF
      - 80.0 fF to GXA
-     - 155.0 fF
+     - 155.6 fF
    * - SA
-     - 28.1 fF
-     - 0 fF
+     - 28.3 fF
+     - 0.0 fF
      - 79.3 fF to GSB
-     - 123.3 fF
+     - 123.4 fF
    * - SB
-     - 30.3 fF
-     - 0 fF
+     - 30.4 fF
+     - 0.0 fF
      - 79.3 fF to GSA
-     - 125.6 fF
+     - 125.7 fF
    * - GXA
-     - 9.6 fF
+     - 9.7 fF
      - 0.2 fF
      - 80.0 fF to XB
-     - 99.9 fF
+     - 100.0 fF
    * - GXB
-     - 8.8 fF
+     - 8.9 fF
      - 0.1 fF
      - 79.6 fF to X
-     - 99.8 fF
+     - 99.9 fF
    * - GSA
-     - 9.6 fF
-     - 0 fF
+     - 9.7 fF
+     - 0.0 fF
      - 79.3 fF to SB
-     - 99.4 fF
+     - 99.5 fF
    * - GSB
-     - 9.4 fF
-     - 0 fF
+     - 9.6 fF
+     - 0.0 fF
      - 79.3 fF to SA
-     - 97.8 fF
+     - 98.0 fF
    * - VBPL in lna_ai
-     - 2.7 fF
-     - 11.9 fF
+     - 2.8 fF
+     - 12.0 fF
      - 2.9 fF to XB
-     - 20.8 fF
+     - 20.9 fF
    * - VBPL in lna_dac
-     - 37.9 fF
-     - 127.9 fF
-     - 188.2 fF to VCAS
-     - 597.9 fF
+     - 41.9 fF
+     - 123.6 fF
+     - 185.7 fF to VCAS
+     - 587.4 fF
 
 About 80 fF is extracted between the two plates of each coupling MIM on top
-of the MIM itself, equal on the four of them. X carries 58 fF to the rails,
+of the MIM itself, equal on the four of them. X carries 59 fF to the rails,
 where the first estimate allowed 25 fF for its bottom plate and wiring.
 The active inductor was re-centred on this load (design note 1.17), and
 every row of section 3 is simulated with it.

@@ -523,21 +523,31 @@ the limit. The servo's loop, which also balances with no current (note
 1.21), is where the iteration wanders.
 
 The testbench parts lna_testbench.spice and package.spice now carry a
-``.nodeset`` on those eight nodes, from tt at -20 C and 1.8 V, with PGB,
-PG and SY referred to VDD. A first try with fixed values failed over to
-gmin stepping at 1.9 V, where PGB sits 0.16 V higher. With the supply
-referred seed, the operating points of nine points at tt and of seven
-at the corners' extremes (ss_cold, -20 C, 1.7 V to ff_hot, 85 C, 1.9 V)
-took 22 to 30 steps, and PGB landed within 70 uV of the value found
-without the seed, so the solution is the same.
+``.nodeset`` on those eight nodes, at values midway over the corners,
+with PGB, PG and SY referred to VDD: PGB runs from VDD - 1.17 V at -20 C
+to VDD - 1.05 V at 85 C and is seeded at VDD - 1.11 V. Two earlier seeds,
+the solution at tt, -20 C and 1.8 V as fixed values and then with the
+PMOS gates referred to VDD, each fell back to gmin stepping on one deck
+(tt at 1.9 V, and mismatch sample 1 at tt, 27 C). On eleven decks of
+three operating points each (codes 16, 0 and 15, four points of tt, that
+mismatch sample, and six points at the corners' extremes from ss_cold,
+-20 C, 1.7 V to ff_hot, 85 C, 1.9 V), ngspice took 3752 steps in all
+without a seed, falling back to gmin stepping on six, and 849 with the
+final seed, 69 to 96 a deck and none falling back. PGB landed within
+70 uV of the value found without a seed, so the solution is the same.
+The stability runs at tt and at ss_cold then used no gmin stepping at
+any of their 18 points.
 
-On one bench at tt each way, old parts against new (``signoff sim ...
---corner tt``, CPU seconds, user and system): stability 433 and 283,
-package 78 and 58, kick 172 and 165, and one sparam run at 1.8 V and
-27 C 18.5 and 14.5. The figures agreed to four or five digits: K at most
-0.04 apart in 481, delta 0.0002, the package's peak offset 5.300 and
-5.303 MHz, sparam's 9.582 and 9.585 MHz, ring ratios and every other
-printed figure the same.
+Timed with the first seed on one bench at tt each way, old parts against
+new (``signoff sim ... --corner tt``, CPU seconds, user and system):
+stability 433 and 283, package 78 and 58, kick 172 and 165, powerup 51
+and 45, and one sparam run at 1.8 V and 27 C 18.5 and 14.5, with every
+figure within the last digit or two. With the final seed, the 45 sparam
+runs at tt (``-j 5``) took 672 CPU seconds and gave the figures of CI's
+run on commit 46abca0 within the last digit or two, except the peak
+offsets of mismatch samples 4, 6 and 8, which moved by 0.02 to 0.05 MHz
+(2.465 to 2.518 MHz at sample 6), under a five-hundredth of the
+27 MHz or so that one trim code moves the peak.
 
 Tried and left: ``.options rshunt=1e12`` let the iteration converge at
 some points and not at others (timings 30 % better to 30 % worse at
@@ -545,6 +555,11 @@ three points of tt), and moved the inner nodes of the DAC's dummies by
 25 mV. ``.options bypass=1`` saved 7 % of a kick run and moved its traces
 by 0.3 mV. Changing the code in the kick deck with alter instead of
 alterparam and reset gave the same traces but took 30 % longer.
+
+With the lighter dummies of note 3.10 as well, one run each at tt took,
+in CPU seconds: stability 144 (433 before either change), ai 145 (252 s
+of wall time for a profiled run on the old netlist) and dac 65 (126);
+ai_linearity stayed at 0.383 dB.
 
 3. Layout
 =========
@@ -696,6 +711,31 @@ than planned but still above 1. The cells were not changed with the via
 arrays, so the shortfall stays open. A smaller loss resistor or wider loss
 PMOS would raise G, but it moves the trim codes, so every trim row must
 then be run again.
+
+3.10 Dummies of the DAC ring simulated as whole units
+----------------------------------------------------
+The 44 dummies of the DAC's ring were whole unit cells, so 352 of the
+extracted lna_dac's 1047 transistors sat in them, switches and inverters
+included, and every Newton step of every bench of the whole chain
+evaluated them. With the schematic DAC, 16 stability codes at tt took
+7.2 s with the dummies and 4.6 s without them. A dummy is there for the
+surroundings of the edge units' current source and cascode, so it is now
+a cell of its own, lna_dac_dummy, of the unit's outline, rails, taps and
+n-well, holding XMCS and XMCC where the unit has them, with every
+terminal on VSS and no switch or inverter. The extracted lna_dac holds
+783 transistors. LVS drops devices whose terminals are all on one net,
+on both sides, so it compares 703 devices and no longer sees a dummy.
+The planted layout fault dac_drop_unit therefore now leaves out the
+first unit inside the ring instead of a ring site.
+
+``signoff run signoff/lna_core.toml --only drc,lvs,pex`` passed on both
+cells. ``signoff sim signoff/lna_core.toml dac --corner tt`` gave a
+smallest step of 0.7463 to 0.9768 of the mean step over the twelve
+samples, against 0.8617 to 0.982 before, within the row's 0.5. The dummies
+carried no current before or after, so the operating point without
+mismatch is unchanged; the samples draw their mismatch device by device,
+and with fewer devices each unit most likely draws other values. That
+cause was not isolated by a run.
 
 4. Supply and package
 =====================
