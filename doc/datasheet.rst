@@ -114,7 +114,7 @@ The figures are for the conditions in this table.
 The rows below are the specification's, with the worst value over each
 row's points. They come from ``signoff run signoff/lna.toml`` in CI
 (``.ci/run``) on a clean clone of these circuits and layouts on
-2026-12-25 (1373 s of wall time beside the run of
+2026-12-25 (700 s of wall time beside the run of
 signoff/lna_core.toml), which ended in SIGNOFF PASS with its planted
 fault caught. lna_ai and lna_dac are simulated from
 their extracted layout (Magic, capacitance only, section 7), the other
@@ -162,7 +162,7 @@ fitted from block simulations with the whole chain (doc/model.rst).
      - ss_cold, 1.7 V, 85 C
    * - Settling after the supply ramp
      - 5 us max
-     - 1.97 us
+     - 1.99 us
      - ss_cold
    * - Tone gain after power-up, tt
      - 11 dB min
@@ -182,12 +182,12 @@ fitted from block simulations with the whole chain (doc/model.rst).
      - tt
    * - S21 under mismatch, 12 samples
      - 11 dB min
-     - 16.79 dB
+     - 16.86 dB
      - tt, 85 C, sample 5
    * - Peak offset under mismatch, 12 samples
      - 40 MHz max
      - 12.0 MHz
-     - tt, sample 3
+     - tt, sample 11
    * - Model against transistors, peak S21
      - 1 dB max
      - 0.139 dB
@@ -241,7 +241,7 @@ lna_dac. DRC, LVS and extraction pass on both cells.
      - ss_cold
    * - Smallest DAC step over the mean step, 12 samples
      - 0.5 min
-     - 0.862
+     - 0.746
      - tt, sample 1
 
 The supply power includes the 0.1 mW of the bias reference of the
@@ -479,7 +479,7 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 3.70
      - 3.15
      - 2.77
-     - 4.33
+     - 4.32
    * - mu, same span, 0.2 nH
      - 1 min
      - 1.014
@@ -517,32 +517,32 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 0.974
    * - S21 at 2.44 GHz, held code (dB)
      - 11 dB min
-     - 17.16
-     - 16.16
-     - 15.27
-     - 15.81
-     - 17.58
+     - 17.17
+     - 16.17
+     - 15.28
+     - 15.82
+     - 17.60
    * - S11, held code (dB)
      - -7 dB max
-     - -15.03
-     - -11.27
-     - -13.49
+     - -15.02
+     - -11.26
+     - -13.47
      - -13.19
-     - -17.33
+     - -17.31
    * - Noise figure (dB)
      - 6.5 dB max
      - 4.91
      - 4.67
      - 5.50
      - 5.64
-     - 4.27
+     - 4.26
    * - Peak offset at the trim point (MHz)
      - 40 max
-     - 5.3
-     - 1.6
-     - 12.0
-     - 1.5
-     - 6.3
+     - 3.6
+     - 0.1
+     - 14.6
+     - 2.8
+     - 4.0
    * - Trim code
      - 
      - 15
@@ -561,16 +561,16 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 0.1 max
      - 0.0013
      - 0.0020
-     - 0.0007
+     - 0.0006
      - 0.0015
      - 0.0012
    * - 1 V on the board's VDD, at RFOUT (dB down)
      - 20 min
-     - 27.9
-     - 31.8
      - 28.4
-     - 30.5
-     - 26.2
+     - 32.4
+     - 28.9
+     - 31.0
+     - 26.7
    * - 1 V on the board's VDDO, at RFOUT (dB down)
      - 20 min
      - 25.2
@@ -593,7 +593,9 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 4.79
      - 4.85
 
-K, mu and abs(S22) are worst at code 0 at every corner. mu stays within
+K is worst at code 0 at every corner, and so are mu and abs(S22) but
+at ff_hot with 0.5 nH, where mu is worst at code 31 and abs(S22) at code
+1. mu stays within
 a few percent of 1 at the low end of the sweep, where the output's DC
 blocks make abs(S22) approach 1. The rail impedance of VDD peaks between
 0.44 and 0.63 GHz and that of VDDO near 2.1 GHz.
@@ -1022,5 +1024,3 @@ on G/gm are estimated in design note 3.8.
 - The behavioural model compresses 2.0 dB later than the transistors at
   tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
   model picks one code lower at four corners (doc/model.rst, section 3).
-- CI takes about 140 CPU-minutes on a clean clone, above its target of
-  120 (design note 2.15).

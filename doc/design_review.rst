@@ -336,9 +336,10 @@ list them.
      - blocks CI on a 2-core machine
      - .ci/run prints its own CPU time; the package testbench reuses one
        trim sweep and reads K, mu and abs(S22) from one sp a code;
-       dac_step resets once a corner. Still above the target (2.15).
-     - .ci/run's CPU line (the measured figure is in the design notes,
-       2.15)
+       dac_step resets once a corner (2.15); the operating point is seeded
+       at the servo's loop (2.16); the DAC's dummies hold two devices each
+       (3.10). CI on a clean clone took 72.5 CPU-minutes.
+     - .ci/run's CPU line
    * - N6
      - The shared-pad bench put the transmitter on the board's side of the
        bondwire.

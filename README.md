@@ -23,15 +23,15 @@ The table gives every row of the specification with its worst value over the fiv
 | Rollett K | 0.1 to 10 GHz, 32 codes, 45 points | above 1 | 186.2 | ss_cold, 1.9 V, -20 C |
 | Ring ratio | pulse, 32 codes | 0.1 max | 0.0023 | ss_cold |
 | Ring ratio | pulse, held code, 45 points | 0.1 max | 0.0022 | ss_cold, 1.7 V, 85 C |
-| Settling | supply ramp of 1 us | 5 us max | 1.97 us | ss_cold |
+| Settling | supply ramp of 1 us | 5 us max | 1.99 us | ss_cold |
 | Tone gain after power-up | every corner | 11 dB min | 16.45 dB | ff_hot |
 | Power | tt | 34 mW max | 20.73 mW | tt |
 | Input P1dB | tt, bias settled | -30 dBm min | -25.16 dBm | tt |
-| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 16.79 dB | tt, 85 C |
+| S21 under mismatch | 12 samples, -20 and 85 C | 11 dB min | 16.86 dB | tt, 85 C |
 | Peak offset under mismatch | 12 samples | 40 MHz max | 12.0 MHz | tt |
 | Model against transistors, peak S21 | tt | 1 dB max | 0.139 dB | tt |
 
-Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows. In the package, with each supply, ground and RF pin through its own bondwire, K, mu and abs(S22) hold to 20 GHz at every code with every ground wire at 0.2 nH and at 0.5 nH (worst K 1.39 at sf_hot, 0.5 nH), and S21, S11, NF, peak offset, codes to spare (three at ss_cold, the row's limit), the ring ratio and the rejection of a 1 V tone on the board's VDD and VDDO (at least 26.2 and 25.1 dB down against 20) are met at every corner; mu and abs(Delta) hold at every code, the ring ratio under mismatch and a settled compression reading too. `make package-sweep` keeps K and mu above 1 up to 1.5 nH of ground wire at tt and 1.1 nH at ff_hot. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.92 dB at fs_cold), the DAC's smallest step under mismatch (0.86 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item. CI takes about 140 CPU-minutes, above its target of 120 (`doc/design_notes.rst`, 2.15).
+Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows. In the package, with each supply, ground and RF pin through its own bondwire, K, mu and abs(S22) hold to 20 GHz at every code with every ground wire at 0.2 nH and at 0.5 nH (worst K 1.39 at sf_hot, 0.5 nH), and S21, S11, NF, peak offset, codes to spare (three at ss_cold, the row's limit), the ring ratio and the rejection of a 1 V tone on the board's VDD and VDDO (at least 26.7 and 25.1 dB down against 20) are met at every corner; mu and abs(Delta) hold at every code, the ring ratio under mismatch and a settled compression reading too. `make package-sweep` keeps K and mu above 1 up to 1.5 nH of ground wire at tt and 1.1 nH at ff_hot. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.92 dB at fs_cold), the DAC's smallest step under mismatch (0.75 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item. CI took 72.5 CPU-minutes and 706 s of wall time on a clean clone, against a target of 120 CPU-minutes (`doc/design_notes.rst`, 2.15, 2.16 and 3.10).
 
 ## 2. Pins
 
