@@ -507,7 +507,7 @@ caught, 122 s of them). The run before it, on commit 76705d3, took 1379 s
 and 140.5 CPU-minutes with the same figures, but its lna_core faults
 check stopped because the ai_loss_cell patch no longer applied to the
 edited comments of lna_ai; the patch was made again on the present cell.
-CI stays above its target of 120 CPU-minutes by about 20.
+CI stayed above its target of 120 CPU-minutes by about 20 (note 2.16).
 
 2.16 Operating point lost in the input stage's servo
 ----------------------------------------------------
@@ -560,6 +560,14 @@ With the lighter dummies of note 3.10 as well, one run each at tt took,
 in CPU seconds: stability 144 (433 before either change), ai 145 (252 s
 of wall time for a profiled run on the old netlist) and dac 65 (126);
 ai_linearity stayed at 0.383 dB.
+
+CI on a clean clone of commit cf02bb9 with an empty HOME (``git clone .
+../clean && bash .ci/run``), with no other simulation on the 8 cores,
+took 706 s of wall time and 72.5 CPU-minutes (4352 s, user and system,
+children included), against 131.0 on commit 46abca0. Both configurations
+ended in SIGNOFF PASS: signoff/lna.toml in 700 s (30 of 30 rows, its
+fault caught) and signoff/lna_core.toml in 443 s beside it (4 of 4 rows,
+DRC, LVS and extraction, both faults caught).
 
 3. Layout
 =========
