@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from lna_measure import rf
+from lna_measure import rf, trim
 from lna_measure.ngspice import Simulator
 from lna_measure.testbench import CODES, TARGET_HZ, TRIM_SWEEP, Testbench
 
@@ -51,6 +51,7 @@ def main():
                  for number, found in sorted(peaks.items())))
     frequencies = {number: found.frequency for number, found in peaks.items()}
     print(f"peak_offset_mhz = {abs(frequencies[code] - TARGET_HZ) / 1e6:.3f}")
+    print(f"nearest_peak_code = {trim.choose_code(frequencies)}")
     print(f"peak_first_ghz = {frequencies[CODES[0]] / 1e9:.4f}")
     print(f"peak_last_ghz = {frequencies[CODES[-1]] / 1e9:.4f}")
     covering = bracket(frequencies)

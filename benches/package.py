@@ -75,10 +75,11 @@ def main():
 
     # production trim, package in place
     if nominal:
-        code, peaks = bench.trim()
-        write_table(folder / "trim_peaks.csv", "code,peak_hz", ((number, peaks[number]) for number in sorted(peaks)))
+        code, ratios = bench.trim()
+        peak = bench.trim_peak(code)
+        write_table(folder / "trim_ratios.csv", "code,ratio_db", ((number, ratios[number]) for number in sorted(ratios)))
         print(f"trim_code = {code}")
-        print(f"peak_offset_mhz = {abs(peaks[code] - TARGET_HZ) / 1e6:.3f}")
+        print(f"peak_offset_mhz = {abs(peak.frequency - TARGET_HZ) / 1e6:.3f}")
         print(f"reserve_codes = {trim.reserve(code, CODES)}")
 
     # K, mu and |S22| at every code, at the corner

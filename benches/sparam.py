@@ -17,14 +17,15 @@ def main():
     bench = Testbench.from_environment(Simulator(), PARTS)
     simulator = bench.simulator
 
-    # production trim at the trim point
-    code, peaks = bench.trim()
+    # production trim at the trim point, then the held code's own peak
+    code, ratios = bench.trim()
+    peak = bench.trim_peak(code)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    with open(folder / "trim_peaks.csv", "w") as table:
-        table.write("code,peak_hz\n")
-        table.writelines(f"{number},{peaks[number]:.6e}\n" for number in sorted(peaks))
+    with open(folder / "trim_ratios.csv", "w") as table:
+        table.write("code,ratio_db\n")
+        table.writelines(f"{number},{ratios[number]:.5f}\n" for number in sorted(ratios))
     print(f"trim_code = {code}")
-    print(f"peak_offset_mhz = {abs(peaks[code] - TARGET_HZ) / 1e6:.3f}")
+    print(f"peak_offset_mhz = {abs(peak.frequency - TARGET_HZ) / 1e6:.3f}")
 
     # small signal at the corner with the held code
     bench.at_corner(code)

@@ -176,6 +176,7 @@ class Testbench:
         self.code = None
         self.code_sources = dict(code_sources or {})
         self.point = None
+        self.at_trim = False
 
     @classmethod
     def from_environment(cls, simulator, parts, extra=()):
@@ -202,6 +203,7 @@ class Testbench:
         run(f"option temp={temp:g}")
         self.code = code
         self.point = vdd
+        self.at_trim = False
 
     def switch_code(self, code):
         """Another code at the present point: the trim sources are altered
@@ -213,7 +215,9 @@ class Testbench:
         if self.point is None:
             raise BenchError("switch_code needs a point set first")
         if not self.code_sources:
+            at_trim = self.at_trim
             self.set_point(self.point, self.last_temp, code, **self.last_parameters)
+            self.at_trim = at_trim
             return
         for bit, (kind, name) in self.code_sources.items():
             on = (code >> bit) & 1
@@ -225,6 +229,7 @@ class Testbench:
 
     def at_trim_point(self, code, **parameters):
         self.set_point(self.trim_vdd, self.trim_temp, code, **parameters)
+        self.at_trim = True
 
     def at_corner(self, code, **parameters):
         self.set_point(self.vdd, self.temp, code, **parameters)
@@ -349,55 +354,69 @@ class Testbench:
         self.simulator.command("destroy all")
         return found
 
-    def trim(self, target=TARGET_HZ, sweep=TRIM_SWEEP, full=False):
-        """Production trim: the code whose peak at the trim point is nearest target.
+    def s21_at(self, frequencies):
+        """Complex S21 at just the given frequencies, in rising order, from one sp."""
+        frequencies = [float(value) for value in frequencies]
+        if not frequencies or any(upper <= lower for lower, upper in zip(frequencies, frequencies[1:])):
+            raise BenchError(f"the frequencies must rise: {frequencies}")
+        if len(frequencies) > 2:
+            raise BenchError(f"one sp reads at most two frequencies, {len(frequencies)} were asked")
 
-        The peak rises with the code, so the search bisects for the two codes
-        that bracket target and then measures one more on each side. Any
-        measured peak out of order stops the search, because the law it
-        leans on no longer holds. full=True measures every code. The first
-        code sets the trim point, and the others only switch the code.
+        # ngspice 45 returns only the first point of a two-point lin sweep,
+        # so two frequencies are read as the ends of a three-point sweep.
+        points = 1 if len(frequencies) == 1 else 3
+        self.simulator.command(f"sp lin {points} {frequencies[0]:.10g} {frequencies[-1]:.10g}")
+        measured = np.real(self.simulator.vector("frequency"))
+        s21 = self.simulator.vector("s_2_1")
+        self.simulator.command("destroy all")
+        if len(measured) != points or len(s21) != points:
+            raise BenchError(f"sp read {len(measured)} points, the bench asked for {points}")
+        ends = [0] if points == 1 else [0, -1]
+        if not np.allclose(measured[ends], frequencies, rtol=1e-9, atol=0):
+            raise BenchError(f"sp read S21 at {list(measured[ends])} Hz, the bench asked for {frequencies} Hz")
+        return s21[ends]
+
+    def trim(self, target=trim.RATIO_TARGET_DB, spread=trim.SPREAD, full=False):
+        """Production trim: the code whose S21 ratio across 2.44 GHz at the
+        trim point meets target (trim.choose_by_ratio).
+
+        The ratio rises with the code near target, so the search bisects for
+        the two codes that bracket it and then reads one more on each side
+        (trim.search). A read ratio out of order stops the search, because
+        the law it leans on no longer holds. full=True reads every code. The
+        first code sets the trim point, and the others only switch the code.
         """
-        peaks, edges = {}, set()
+        frequencies = trim.rule_frequencies(TARGET_HZ, spread)
 
         def measure(code):
-            if code in peaks:
-                return peaks[code]
-            if peaks:
+            if self.at_trim:
                 self.switch_code(code)
             else:
                 self.at_trim_point(code)
-            found = self.s21_peak(*sweep)
-            peaks[code] = found.frequency
-            if found.at_edge:
-                edges.add(code)
-            return found.frequency
+            below, above = self.s21_at(frequencies)
+            return trim.ratio_db(below, above)
 
+        self.at_trim = False
         if full:
-            for code in CODES:
-                measure(code)
+            figures = {code: measure(code) for code in CODES}
         else:
-            low, high = CODES[0], CODES[-1]
-            if measure(low) < target < measure(high):
-                while high - low > 1:
-                    middle = (low + high) // 2
-                    if measure(middle) <= target:
-                        low = middle
-                    else:
-                        high = middle
-            for code in (low - 1, low, low + 1, high - 1, high, high + 1):
-                if code in CODES:
-                    measure(code)
+            figures = trim.search(measure, CODES, target)
+        chosen = trim.choose_by_ratio(figures, target)
 
-        chosen = trim.choose_code(peaks, target)
+        broken = [] if full else trim.out_of_order(figures, target)
+        if broken:
+            lower, upper = broken[0]
+            raise BenchError(f"the S21 ratio does not rise with the code across {target:.3f} dB: code {lower} "
+                             f"reads {figures[lower]:.4f} dB, code {upper} {figures[upper]:.4f} dB")
+        return chosen, figures
 
-        # An edge peak is only a bound, so it must never be the one chosen.
-        if chosen in edges:
-            raise BenchError(f"code {chosen} was chosen, but its S21 peak lies at the sweep's edge "
-                             f"({peaks[chosen] / 1e9:.3f} GHz)")
-        measured = sorted(peaks)
-        for lower, upper in zip(measured, measured[1:]):
-            if not full and not peaks[upper] > peaks[lower]:
-                raise BenchError(f"the S21 peak does not rise with the code: code {lower} at "
-                                 f"{peaks[lower] / 1e9:.4f} GHz, code {upper} at {peaks[upper] / 1e9:.4f} GHz")
-        return chosen, peaks
+    def trim_peak(self, code, sweep=TRIM_SWEEP):
+        """True S21 peak of code at the trim point, from one sweep."""
+        if self.at_trim:
+            self.switch_code(code)
+        else:
+            self.at_trim_point(code)
+        found = self.s21_peak(*sweep)
+        if found.at_edge:
+            raise BenchError(f"the S21 peak of code {code} lies at the sweep's edge ({found.frequency / 1e9:.3f} GHz)")
+        return found

@@ -10,6 +10,7 @@ import pytest
 from lna_measure.ngspice import SimulationError
 from lna_measure.testbench import (SOLVER, BenchError, Testbench, header_parameters, netlist, part_lines,
                                    trim_sources, uses_klu)
+from lna_measure.trim import SPREAD, ratio_db, rule_frequencies
 
 # ngspice netlist whose resonance is known for every code
 RESONATOR = """* tuned two-port
@@ -17,7 +18,7 @@ RESONATOR = """* tuned two-port
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 R1 p1 x 1k
 L1 x 0 1n
-C1 x 0 {{4p/(1+code*{step})}}
+C1 x 0 {{5p/(1+code*{step})}}
 R2 x 0 300
 R3 x p2 1k
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
@@ -26,7 +27,19 @@ V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
 
 def resonance(code, step):
-    return 1 / (2 * math.pi * math.sqrt(1e-9 * 4e-12 / (1 + code * step)))
+    return 1 / (2 * math.pi * math.sqrt(1e-9 * 5e-12 / (1 + code * step)))
+
+
+# R2 with both 1 kohm arms and their 50 ohm ports
+TANK_OHMS_AT_X = 1 / (1 / 300 + 2 / 1050)
+
+
+def tank_ratio_db(capacitance, spread=SPREAD):
+    """Ratio of the rule for a parallel tank of 1 nH at X, worked by hand."""
+    peak = 1 / (2 * math.pi * math.sqrt(1e-9 * capacitance))
+    q = TANK_OHMS_AT_X * math.sqrt(capacitance / 1e-9)
+    below, above = rule_frequencies(2.44e9, spread)
+    return ratio_db(1 / (1 + 1j * q * (below / peak - peak / below)), 1 / (1 + 1j * q * (above / peak - peak / above)))
 
 
 class FakeSimulator:
@@ -54,20 +67,54 @@ def bench(simulator):
     return Testbench(simulator, vdd=1.7, temp=85, trim_vdd=1.8, trim_temp=27)
 
 
+def log_nearest(peaks):
+    return min(peaks, key=lambda code: abs(math.log(peaks[code] / 2.44e9)))
+
+
 # known answers
 def test_trim_on_real_resonator(simulator):
     step = 0.05
     simulator.load(RESONATOR.format(step=step))
-    code, peaks = bench(simulator).trim(sweep=(1.5e9, 4.5e9, 301))
-    expected = min(range(32), key=lambda c: abs(resonance(c, step) - 2.44e9))
-    assert code == expected
-    assert peaks[code] == pytest.approx(resonance(code, step), rel=2e-3)
+    testbench = bench(simulator)
+    code, ratios = testbench.trim(target=0.0)
+    assert code == log_nearest({c: resonance(c, step) for c in range(32)})
+    for each in ratios:
+        assert ratios[each] == pytest.approx(tank_ratio_db(5e-12 / (1 + each * step)), abs=1e-6)
+    assert testbench.trim_peak(code, sweep=(1.5e9, 4.5e9, 301)).frequency == pytest.approx(
+        resonance(code, step), rel=2e-3)
 
 
 def test_trim_picks_nearest_code():
     fake = FakeSimulator(lambda code: 1.9e9 + 30e6 * code)
-    code, _ = bench(fake).trim()
+    code, _ = bench(fake).trim(target=0.0)
     assert code == 18
+
+
+def test_trim_reads_just_the_rule_frequencies():
+    fake = FakeSimulator(lambda code: 1.9e9 + 30e6 * code)
+    bench(fake).trim()
+    sweeps = [text for text in fake.commands if text.startswith("sp ")]
+    below, above = rule_frequencies()
+    assert sweeps and all(text == f"sp lin 3 {below:.10g} {above:.10g}" for text in sweeps)
+
+
+def test_trim_peak_after_the_trim_only_switches_the_code():
+    fake = AlterSimulator(lambda code: 1.9e9 + 30e6 * code, vdd=1.8)
+    testbench = Testbench(fake, 1.7, 85, 1.8, 27, trim_sources(PINS))
+    code, _ = testbench.trim(target=0.0)
+    resets = fake.commands.count("reset")
+    peak = testbench.trim_peak(code)
+    assert fake.commands.count("reset") == resets
+    assert peak.frequency == pytest.approx(2.44e9, rel=1e-3) and not peak.at_edge
+
+
+def test_trim_peak_sets_the_trim_point_when_away():
+    fake = FakeSimulator(lambda code: 1.9e9 + 30e6 * code)
+    testbench = bench(fake)
+    testbench.at_corner(3)
+    fake.commands.clear()
+    testbench.trim_peak(18)
+    assert fake.commands[:4] == ["alterparam vdd=1.8", "alterparam code=18", "reset", "option temp=27"]
 
 
 # order of the commands at a point
@@ -85,20 +132,20 @@ def test_trim_runs_at_trim_point():
 
 
 # unequal neighbours in both orders, and edges
-@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.47e9, 3), (2.47e9, 2.43e9, 4)])
+@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.47e9, 3), (2.41e9, 2.45e9, 4)])
 def test_full_trim_neighbours_both_orders(low, high, expected):
-    table = {3: low, 4: high}
-    fake = FakeSimulator(lambda code: table.get(code, 1.5e9 if code < 3 else 3.4e9))
-    assert bench(fake).trim(full=True)[0] == expected
+    def law(code):
+        return low - 40e6 * (3 - code) if code <= 3 else high + 40e6 * (code - 4)
+    assert bench(FakeSimulator(law)).trim(target=0.0, full=True)[0] == expected
 
 
-@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.46e9, 3), (2.42e9, 2.45e9, 4), (2.43e9, 2.45e9, 3)])
+@pytest.mark.parametrize("low, high, expected", [(2.43e9, 2.46e9, 3), (2.42e9, 2.45e9, 4), (2.43e9, 2.452e9, 3)])
 def test_bisected_trim_neighbours(low, high, expected):
     def law(code):
         if code <= 3:
             return low - 40e6 * (3 - code)
         return high + 40e6 * (code - 4)
-    assert bench(FakeSimulator(law)).trim()[0] == expected
+    assert bench(FakeSimulator(law)).trim(target=0.0)[0] == expected
 
 
 @pytest.mark.parametrize("seed", range(6))
@@ -113,25 +160,47 @@ def test_bisection_agrees_with_full_search(seed):
 @pytest.mark.parametrize("first, last, expected", [(2.5e9, 3.5e9, 0), (1.5e9, 2.3e9, 31)])
 def test_bisected_trim_at_the_ends(first, last, expected):
     fake = FakeSimulator(lambda code: first + (last - first) * code / 31)
-    assert bench(fake).trim()[0] == expected
+    assert bench(fake).trim(target=0.0)[0] == expected
 
 
-def test_peak_out_of_order_stops_the_trim():
+def test_ratio_out_of_order_stops_the_trim():
     law = {16: 2.30e9, 17: 2.50e9, 15: 2.55e9}
     fake = FakeSimulator(lambda code: law.get(code, 1.6e9 + 40e6 * code))
     with pytest.raises(BenchError, match="does not rise"):
-        bench(fake).trim()
+        bench(fake).trim(target=0.0)
 
 
-def test_edge_peak_is_never_chosen():
+def test_edge_peak_is_never_reported():
     fake = FakeSimulator(lambda code: 5e9 + 1e6 * code)
     with pytest.raises(BenchError, match="edge"):
-        bench(fake).trim()
+        bench(fake).trim_peak(3)
 
 
 def test_code_out_of_range():
     with pytest.raises(BenchError, match="outside"):
         bench(FakeSimulator(lambda code: 2.44e9)).at_corner(32)
+
+
+# S21 at the rule's frequencies
+@pytest.mark.parametrize("frequencies", [(2.8e9, 2.1e9), (2.1e9, 2.1e9), (), (1e9, 2e9, 3e9)])
+def test_s21_at_refuses_frequencies(frequencies):
+    with pytest.raises(BenchError):
+        bench(FakeSimulator(lambda code: 2.44e9)).s21_at(frequencies)
+
+
+class ShiftedSimulator(FakeSimulator):
+    """Reads the sweep 1 MHz high."""
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("sp "):
+            self.frequency = self.frequency + 1e6
+
+
+def test_s21_at_refuses_other_frequencies():
+    fake = ShiftedSimulator(lambda code: 2.44e9)
+    with pytest.raises(BenchError, match="asked for"):
+        bench(fake).s21_at((2.1e9, 2.8e9))
 
 
 # code changes by altering the trim sources
@@ -243,12 +312,15 @@ def test_switched_tank_trims_alike_both_ways(simulator):
     results = []
     for sources in (trim_sources(SWITCHED), {}):
         simulator.load(SWITCHED)
-        results.append(Testbench(simulator, 1.8, 27, 1.8, 27, sources).trim(sweep=(1.5e9, 3.5e9, 401)))
-    (code, peaks), (code_reset, peaks_reset) = results
-    expected = min(range(32), key=lambda c: abs(switched_resonance(c) - 2.44e9))
+        testbench = Testbench(simulator, 1.8, 27, 1.8, 27, sources)
+        code, ratios = testbench.trim(target=0.0)
+        results.append((code, ratios, testbench.trim_peak(code, sweep=(1.5e9, 3.5e9, 401)).frequency))
+    (code, ratios, peak), (code_reset, ratios_reset, peak_reset) = results
+    expected = log_nearest({c: switched_resonance(c) for c in range(32)})
     assert code == code_reset == expected
-    assert peaks == pytest.approx(peaks_reset, rel=1e-9)
-    assert peaks[code] == pytest.approx(switched_resonance(code), rel=3e-3)
+    assert ratios == pytest.approx(ratios_reset, abs=1e-9)
+    assert peak == pytest.approx(peak_reset, rel=1e-9)
+    assert peak == pytest.approx(switched_resonance(code), rel=3e-3)
 
 
 # assembly
@@ -394,14 +466,14 @@ def test_noise_on_klu_deck_fails_without_the_turn(simulator):
 def test_klu_trims_alike_and_survives_noise(simulator):
     step = 0.05
     simulator.load(RESONATOR.format(step=step))
-    sparse_code, sparse_peaks = bench(simulator).trim(sweep=(1.5e9, 4.5e9, 301))
+    sparse_code, sparse_ratios = bench(simulator).trim(target=0.0)
     simulator.load(klu_deck(RESONATOR.format(step=step)))
     on_klu = Testbench(simulator, vdd=1.7, temp=85, trim_vdd=1.8, trim_temp=27, klu=True)
     on_klu.at_corner(0)
     on_klu.noise_spectrum("p2", "v1", 2e9, 3e9, 3)
-    code, peaks = on_klu.trim(sweep=(1.5e9, 4.5e9, 301))
+    code, ratios = on_klu.trim(target=0.0)
     assert code == sparse_code
-    assert peaks == pytest.approx(sparse_peaks, rel=1e-9)
+    assert ratios == pytest.approx(sparse_ratios, abs=1e-9)
 
 
 class NoiseRecorder:
