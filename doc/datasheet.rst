@@ -27,9 +27,9 @@ for VDDO); the follower's drain has a damped bypass to VSSO. lna_esd puts kit
 diodes on RFIN and RFOUT, a clamp across each rail pair and back-to-back
 diodes between the grounds (section 6).
 
-The trim code is the one whose S21 peak lies nearest 2.44 GHz at 1.8 V and
-27 C, and of two equal codes the lower. It is chosen once for each die and
-then held over supply and temperature (section 4).
+The trim code is chosen once for each die at final test, in the package,
+at 1.8 V and 27 C, from the ratio of abs(S21) at 2.44 GHz times and over
+1.1, and then held over supply and temperature (section 4).
 
 The pins of lna_top are listed in this table.
 
@@ -255,23 +255,34 @@ testbench. The compression point is read with the bias settled: a quick
 4.1 Trim procedure
 ------------------
 
-The code is set once for each die, at 1.8 V and 27 C, with RFIN driven
-from 50 ohm and RFOUT into 50 ohm.
+The code is set once for each die at final test, in the package, at
+1.8 V and 27 C, with RFIN driven from 50 ohm and RFOUT into 50 ohm. The
+S21 peak is flat to about 0.01 dB over 40 MHz, so a tester's 0.05 dB of
+repeatability or 0.1 dB/GHz of fixture tilt would move a peak reading by
+about three codes. The trim therefore reads the ratio R of abs(S21) at
+2.684 GHz to abs(S21) at 2.218 GHz (2.44 GHz times and over 1.1), which
+rises with the code.
 
-1. Measure the S21 peak frequency at code 0 and at code 31. 2.44 GHz must
-   lie between them.
-2. Bisect on the code for the two neighbours whose peaks bracket 2.44 GHz,
-   since the peak rises with the code.
-3. Measure one more code on each side of the pair and keep the code whose
-   peak is nearest 2.44 GHz, the lower of two equal ones.
+1. Measure R at code 0 and at code 31. The target of -0.11 dB must lie
+   between them.
+2. Bisect on the code for the two neighbours whose R brackets -0.11 dB.
+3. Measure R at one more code on each side of the pair, fit a straight
+   line through the four, and keep the code of the pair whose fitted R
+   is nearer -0.11 dB, the lower of two equal ones. The fit averages the
+   tester's error over four readings.
 4. Blow the code into the fuses that drive TRIM4 to TRIM0. It is then
    held over supply and temperature.
 
-lna_measure/testbench.py (Testbench.trim) runs this search on the
-transistors in every bench. The codes chosen at the five corners on an
-ideal supply are 17 (tt), 27 (ss_cold), 9 (ff_hot), 16 (sf_hot) and
-18 (fs_cold), so every corner keeps four codes or more to spare at each
-end. In the package of section 6 they are 14, 23, 8, 14 and 15.
+lna_measure/trim.py and Testbench.trim run this search on the
+transistors in every bench, on the specification's fixture for the locked
+rows and in the package for the package rows. At the code that puts the
+peak on 2.44 GHz, R reads -0.05 dB (ff_hot, fixture) to -0.11 dB
+(ss_cold, package), and it moves 0.19 to 0.28 dB for 50 MHz of peak. The
+row trim_trials reads all 32 codes once in the package at each corner
+and repeats the search 100 times with seeded errors of 0.05 dB rms on
+every reading and a fixture tilt drawn within 0.1 dB/GHz; it counts the
+trials whose chosen code puts the peak within 40 MHz of 2.44 GHz (95 or
+more, section 3).
 
 4.2 Curves
 ----------

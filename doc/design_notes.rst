@@ -1037,3 +1037,59 @@ with m=32, 32.0 times both, and the inner device reported m = 32. The
 kit's model of that device carries no mismatch parameters, so a single
 draw for the 32 fingers changes nothing. The clamps stay written with
 m=32; the drawing of the leaf will give them their fingers.
+
+7. Modes
+========
+
+7.1 Trim on the S21 peak not readable by a tester
+-------------------------------------------------
+The trim chose the code whose S21 peak lay nearest 2.44 GHz. With a
+loaded Q of 0.5 to 1.2 the peak is flat to about 0.01 dB over 40 MHz, so
+a tester's 0.05 dB of repeatability or 0.1 dB/GHz of fixture tilt moves
+the apparent peak by about three codes. Every code was run at the trim
+point of the five corners, on the fixture and in the package (S21 at 131
+points from 1.2 to 3.8 GHz, a spline in log f), and each candidate rule
+was tried in 4000 trials with the errors of the trim_trials row.
+
+The phase of S21 at 2.44 GHz spread 57 degrees over the corners, fixture
+and package, against 2.2 to 3.7 degrees for 50 MHz of peak, so it was
+dropped. The ratio R of abs(S21) at 2.44 GHz times k to abs(S21) at
+2.44 GHz over k, with the code whose R is nearest a target, was tried
+next. At k = 1.15 and a target of -0.26 dB ss_cold in the package chose
+code 30, one code from the end, because R at the centred code differs
+by 0.13 dB between ff_hot and ss_cold in the package, where their gain
+tilts differ, and ss_cold moves the peak only 7 MHz a code at the top
+of its range against 29 MHz at ff_hot. A target low enough to hold
+ss_cold at code 28 left 82 to 86 % of the trials at ff_hot within 40 MHz,
+and the best of 121 pairs of frequencies that held code 28 reached 92.3 %.
+
+The rule taken reads R at k = 1.1, which holds the corners' spread of R
+to 0.065 dB, and fits a straight line through the four codes that the
+search reads about the crossing, which averages the tester's error
+without more readings. With a target of -0.11 dB, within the window of
+-0.13 to -0.10 dB that keeps ss_cold at code 28 in the package, the
+trials put 97.6 % of ff_hot's in the package within 40 MHz and 99.3 % or
+more elsewhere. ss_cold moves to code 29 at a target of about -0.097 dB,
+about 3 MHz of peak, against 3.5 MHz for the old rule.
+
+R is not monotonic over the whole range: it flattens and falls once the
+peak passes 2.684 GHz (ff_hot above code 21, tt above code 28) and dips
+at codes 0 and 1 at ss_cold. The search therefore asks only that every
+code read above the target lie above every code read below it, and that
+R rise over the four codes about the crossing. ngspice 45 returns only
+the first frequency of ``sp lin 2 f1 f2`` (and ``ac lin 2``), so the
+readings come from a sweep of three points whose ends are kept, and the
+bench fails if the frequencies returned differ from those asked.
+
+Run before and after on the fixture (``signoff sim signoff/lna.toml
+sparam``, tt and ss_cold) and in the package (``package``, every corner):
+the codes stay the same but at ff_hot, 6 to 5 on the fixture (peak offset
+16.6 to 22.1 MHz) and 8 to 7 in the package (14.6 to 15.0 MHz, reserve 8
+to 7). ss_cold in the package stays at code 28, with exactly the reserve
+row's three codes. peak_mismatch at tt reads 16.3 MHz worst against 12.0
+MHz. ai_linearity at ff_hot read 0.153 dB against 0.150 dB and the
+powerup tone gain 16.56 dB against 16.45 dB with code 5. The trim of a
+sparam run costs less: the 46 runs at tt took 373 CPU seconds against
+464. Under tester errors ss_cold's code in the package spreads over 25
+to 31, all within 40 MHz, so a single part's codes to spare can fall to
+none; the reserve row judges the trim without errors.
