@@ -67,7 +67,7 @@ crossing-%: layout
 	signoff sim -j 1 --out build/crossings/$*/sparam benches/crossings.toml sparam \
 	  --corner $* --at vdd=1.7,1.9 > build/crossings/$*.log
 	signoff sim -j 1 --out build/crossings/$*/benches benches/crossings.toml \
-	  powerup lna_input lna_input_servo lna_ai lna_currents --corner $* >> build/crossings/$*.log
+	  powerup wakeup lna_input lna_input_servo lna_ai lna_currents --corner $* >> build/crossings/$*.log
 	@cat build/crossings/$*.log
 
 # loop gain of the input stage's current servo, locked corners and crossings

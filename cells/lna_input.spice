@@ -2,11 +2,11 @@
 * lna_input.spice    Resistive-feedback current-reuse input stage
 * ==========================================================================
 
-.subckt lna_input VDD VSS RFIN OUT VBN VBP
+.subckt lna_input VDD VSS RFIN OUT VBN VBP ENI ENB
 
 * VBN is not used: the servo sets the current from XRS, not from IBIAS.
 XSTAGE VDD   VSS   RFIN  OUT   SG    PGB   VCAS  VBP  lna_input_stage
-XSERVO VDD   VSS   SG    PGB   VCAS                   lna_input_servo
+XSERVO VDD   VSS   SG    PGB   VCAS  ENI   ENB        lna_input_servo
 
 .ends lna_input
 
@@ -81,7 +81,7 @@ XCV    VCAS  VSS              sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * over the resistor corner, temperature and the reference current. A bias
 * from IBIAS let gm fall as 1/R^2 and with the mobility when hot.
 
-.subckt lna_input_servo VDD VSS SG PGB VCAS
+.subckt lna_input_servo VDD VSS SG PGB VCAS ENI ENB
 
 * Sense copies, 1/30 and 4/30 of XMN
 XMNA   SNA   SG    VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
@@ -110,9 +110,11 @@ XMZ    PGB   SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 * notes, 1.21). While SG sits below XSUN's threshold, SU rises and
 * XSU pulls PGB down; once the stage carries current SG is near 0.8 V, and
 * XSUN holds SU within millivolts of VSS, so XSU is off.
+* XSUP's gate on ENB shuts the path while EN is low, and EN rising opens
+* it, so the same path wakes the servo.
 * XSUP, 8 um long: a pull-up of about 3 uA that XSUN overrides at SG of
 * 0.6 V at every corner.
-XSUP   SU    VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
+XSUP   SU    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * XSUN, ten times XSUP's strength at SG of 0.6 V
 XSUN   SU    SG    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
@@ -120,5 +122,19 @@ XSUN   SU    SG    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * XSU, about 0.2 mA with SU at VDD, to pull PG down through XRPG quickly
 XSU    PGB   SU    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* Power-down
+* EN low parks the servo in its zero-current state.
+* XOPG, PGB and through XRPG the PMOS gate PG to VDD; smallest device at
+* 0.5 um, since it carries no current once PGB is there
+XOPG   PGB   ENI   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XOSG, SG and through XRT and XRF the stage's OUT and RFIN to VSS, which
+* would float on leakage; as XOPG
+XOSG   SG    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XOSU, SU to VSS with XSUP off, so XSU stays off; as XOPG
+XOSU   SU    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lna_input_servo

@@ -1,5 +1,5 @@
 # ==========================================================================
-# stimulus.py    Piecewise-linear tone for long transients
+# stimulus.py    Piecewise-linear tone and bursts for long transients
 # ==========================================================================
 
 import math
@@ -30,3 +30,29 @@ def pwl_tone(amplitude, frequency, start, periods, points_per_period=24):
 
 def pwl_text(pairs):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in pairs)
+
+
+def pwl_bursts(amplitude, frequency, starts, periods, points_per_period=24):
+    """Tone bursts of whole periods at each start, as one list of PWL corners.
+
+    Between bursts the source rests at 0, so ngspice's step limit can stay
+    coarse there. Returns the corners and the amplitude of the fundamental
+    within a burst, as pwl_tone gives it.
+    """
+    starts = sorted(float(start) for start in starts)
+    if not starts:
+        raise ValueError("pwl_bursts needs at least one start")
+    length = periods / frequency if frequency > 0 else 0.0
+    for earlier, later in zip(starts, starts[1:]):
+        if later <= earlier + length:
+            raise ValueError(f"bursts at {earlier:g} and {later:g} s overlap; each lasts {length:g} s")
+
+    corners, fundamental = [], None
+    for start in starts:
+        burst, fundamental = pwl_tone(amplitude, frequency, start, periods, points_per_period)
+        if start > 0:
+            burst = burst[1:]
+        corners.extend(burst)
+    if corners[0][0] > 0:
+        corners.insert(0, (0.0, 0.0))
+    return corners, fundamental

@@ -127,6 +127,81 @@ def settle_time(time, v, t_start, tolerance):
     return float(settled - t_start)
 
 
+def settled_from(time, values, t_start, target, tolerance):
+    """Time after t_start from which values stay within tolerance of target.
+
+    values are sparse readings at time, such as a gain read once a tone
+    burst. The entry is interpolated between the last reading outside and
+    the next. Returns None when the last reading is still outside, because
+    then the record only bounds the time from below.
+    """
+    time, values = _record(time, values)
+    t_start = finite_number(t_start, "t_start")
+    target = finite_number(target, "target")
+    tolerance = finite_number(tolerance, "tolerance", positive=True)
+
+    after = time > t_start
+    if not np.any(after):
+        raise ValueError(f"no reading after t_start {t_start:g} s; the record ends at {time[-1]:g} s")
+    time, deviation = time[after], values[after] - target
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        return 0.0
+
+    last = int(outside[-1])
+    if last == len(time) - 1:
+        return None
+    edge = math.copysign(tolerance, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - t_start)
+
+
+def wake_time(time, gain_db, t_rise, settled_time, settled_db, s21_db, tolerance_db):
+    """Time after t_rise from which the gain readings stay within
+    tolerance_db of settled_db, read once more at settled_time.
+
+    settled_db must lie within tolerance_db of the small-signal s21_db, or
+    the amplifier was not awake at settled_time either. Returns the time
+    and whether it is only a lower bound: the time of the last reading,
+    or of settled_time, while the gain is still outside.
+    """
+    time, gain_db = _record(time, gain_db)
+    settled_time = finite_number(settled_time, "settled_time")
+    settled_db = finite_number(settled_db, "settled_db")
+    s21_db = finite_number(s21_db, "s21_db")
+    tolerance_db = finite_number(tolerance_db, "tolerance_db", positive=True)
+    if settled_time <= time[-1]:
+        raise ValueError(f"the settled reading at {settled_time:g} s does not follow the last "
+                         f"reading at {time[-1]:g} s")
+
+    if abs(settled_db - s21_db) > tolerance_db:
+        return settled_time - t_rise, True
+    entry = settled_from(time, gain_db, t_rise, settled_db, tolerance_db)
+    if entry is None:
+        return float(time[-1] - t_rise), True
+    return entry, False
+
+
+def settled_mean(time, v, window, tolerance):
+    """Time-weighted mean of v over the last window of the record.
+
+    The window just ahead must give the same mean within tolerance, or v
+    is still moving and the reading is refused.
+    """
+    time, v = _record(time, v)
+    window = finite_number(window, "window", positive=True)
+    tolerance = finite_number(tolerance, "tolerance", positive=True)
+
+    stop = time[-1]
+    last = _mean(*_window(time, v, stop - window, stop, "last"))
+    before = _mean(*_window(time, v, stop - 2 * window, stop - window, "earlier"))
+    if abs(last - before) > tolerance:
+        raise ValueError(
+            f"v still moves: mean {before:g} over the window before the last and {last:g} over "
+            f"the last, more than {tolerance:g} apart")
+    return last
+
+
 def tone_amplitude(time, v, frequency, t_start, t_stop):
     """Peak amplitude of v at frequency over whole periods from t_start.
 

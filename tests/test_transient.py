@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from lna_measure.transient import ring_ratio, settle_time, tone_amplitude
+from lna_measure.transient import (ring_ratio, settle_time, settled_from, settled_mean, tone_amplitude,
+                                   wake_time)
 
 
 def uneven_time(stop, smallest, largest, seed, marks=()):
@@ -178,3 +179,138 @@ def test_tone_amplitude_refuses_nan():
     v[100] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
         tone_amplitude(time, v, FREQUENCY, 2e-9, 10e-9)
+
+
+# settled from, on readings such as a burst's gain
+EN_RISE = 30e-9
+
+
+def wake_readings(tau, sign, spacing=1e-9, stop=3e-6, settled=16.0):
+    time = np.arange(EN_RISE + spacing, stop, spacing)
+    gain = settled + sign * 25.0 * np.exp(-(time - EN_RISE) / tau)
+    return time, gain
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("tau", [0.2e-6, 0.4e-6])
+def test_settled_from_exponential(tau, sign):
+    time, gain = wake_readings(tau, sign)
+    expected = tau * math.log(25.0 / 0.5)
+    assert settled_from(time, gain, EN_RISE, 16.0, 0.5) == pytest.approx(expected, rel=0.002)
+
+
+def test_settled_from_last_entry_after_overshoot():
+    time = EN_RISE + np.array([50, 100, 150, 200, 250, 300, 350]) * 1e-9
+    gain = np.array([-10.0, 15.8, 16.9, 16.4, 15.9, 16.0, 16.1])
+    # inside at 100 ns, out at 150 ns, back in four fifths of the way to 200 ns
+    assert settled_from(time, gain, EN_RISE, 16.0, 0.5) == pytest.approx(190e-9, abs=1e-12)
+
+
+def test_settled_from_never_and_always():
+    time, gain = wake_readings(1e-6, -1, spacing=50e-9, stop=2e-6)
+    assert settled_from(time, gain, EN_RISE, 16.0, 0.5) is None
+    assert settled_from(time, np.full_like(time, 16.2), EN_RISE, 16.0, 0.5) == 0.0
+
+
+def test_settled_from_ignores_readings_before_start():
+    time = np.array([10e-9, 80e-9, 130e-9, 180e-9])
+    gain = np.array([16.0, -10.0, 16.1, 16.0])
+    assert settled_from(time, gain, EN_RISE, 16.0, 0.5) == pytest.approx(
+        80e-9 + 50e-9 * 25.5 / 26.1 - EN_RISE)
+
+
+@pytest.mark.parametrize("time, gain, t_start, tolerance, message", [
+    ([50e-9, 100e-9, 150e-9], [1.0, np.nan, 16.0], EN_RISE, 0.5, "non-finite"),
+    ([50e-9, 100e-9, 150e-9], [1.0, 16.0], EN_RISE, 0.5, "points"),
+    ([50e-9, 100e-9, 150e-9], [1.0, 16.0, 16.0], 200e-9, 0.5, "no reading after"),
+    ([50e-9, 100e-9, 150e-9], [1.0, 16.0, 16.0], EN_RISE, -0.5, "positive"),
+    ([150e-9, 100e-9, 50e-9], [1.0, 16.0, 16.0], EN_RISE, 0.5, "backwards"),
+    (None, [1.0, 16.0, 16.0], EN_RISE, 0.5, "missing"),
+])
+def test_settled_from_refuses(time, gain, t_start, tolerance, message):
+    with pytest.raises(ValueError, match=message):
+        settled_from(time, gain, t_start, 16.0, tolerance)
+
+
+# wake time, burst readings against a late reading and S21
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_wake_time_of_an_awake_amplifier(sign):
+    time, gain = wake_readings(0.3e-6, sign, spacing=10e-9, stop=2.5e-6, settled=16.1)
+    expected = 0.3e-6 * math.log(25.0 / 0.5)
+    found, bounded = wake_time(time, gain, EN_RISE, 6e-6, 16.1, 16.0, 0.5)
+    assert not bounded
+    assert found == pytest.approx(expected, rel=0.005)
+
+
+def test_wake_time_refers_to_the_late_reading_not_s21():
+    time, gain = wake_readings(0.3e-6, -1, spacing=10e-9, stop=2.5e-6, settled=16.4)
+    # S21 at 16.0 dB would let 15.5 dB count and give the earlier entry
+    found, _ = wake_time(time, gain, EN_RISE, 6e-6, 16.4, 16.0, 0.5)
+    assert found == pytest.approx(0.3e-6 * math.log(25.0 / 0.5), rel=0.005)
+
+
+def test_wake_time_bounds_a_slow_amplifier():
+    time, gain = wake_readings(1.5e-6, -1, spacing=100e-9, stop=2.5e-6)
+    found, bounded = wake_time(time, gain, EN_RISE, 6e-6, 16.0, 16.0, 0.5)
+    assert bounded
+    assert found == pytest.approx(time[-1] - EN_RISE)
+
+
+def test_wake_time_bounds_an_amplifier_asleep_at_the_late_reading():
+    time = EN_RISE + 100e-9 * np.arange(1, 26)
+    gain = np.full_like(time, -75.0)
+    found, bounded = wake_time(time, gain, EN_RISE, 6e-6 + EN_RISE, -75.0, 16.0, 0.5)
+    assert bounded
+    assert found == pytest.approx(6e-6)
+
+
+@pytest.mark.parametrize("settled_time, tolerance, message", [
+    (2e-6, 0.5, "does not follow"),
+    (6e-6, 0.0, "positive"),
+    (float("nan"), 0.5, "not finite"),
+])
+def test_wake_time_refuses(settled_time, tolerance, message):
+    time, gain = wake_readings(0.3e-6, -1, spacing=100e-9, stop=2.5e-6)
+    with pytest.raises(ValueError, match=message):
+        wake_time(time, gain, EN_RISE, settled_time, 16.0, 16.0, tolerance)
+    gain[3] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        wake_time(time, gain, EN_RISE, 6e-6, 16.0, 16.0, 0.5)
+
+
+# settled mean, such as the supply current with EN low
+@pytest.mark.parametrize("level", [0.25e-6, -0.25e-6, 4e-6])
+def test_settled_mean_after_decay(level):
+    time = uneven_time(30e-6, 20e-9, 200e-9, seed=17)
+    current = level + 1e-3 * np.exp(-time / 0.5e-6)
+    assert settled_mean(time, current, 2e-6, 5e-9) == pytest.approx(level, rel=1e-4)
+
+
+def test_settled_mean_refuses_a_moving_record():
+    time = uneven_time(30e-6, 20e-9, 200e-9, seed=18)
+    current = 0.25e-6 + 0.56e-6 * np.exp(-time / 3.7e-6)
+    assert settled_mean(time, current, 2e-6, 5e-9) == pytest.approx(0.25e-6, rel=0.01)
+    with pytest.raises(ValueError, match="still moves"):
+        settled_mean(time[time < 12e-6], current[time < 12e-6], 2e-6, 5e-9)
+
+
+@pytest.mark.parametrize("window, tolerance, message", [
+    (20e-6, 5e-9, "not inside"),
+    (0.0, 5e-9, "positive"),
+    (2e-6, 0.0, "positive"),
+    (2e-6, "five", "not a number"),
+])
+def test_settled_mean_refuses(window, tolerance, message):
+    time = uneven_time(30e-6, 20e-9, 200e-9, seed=19)
+    with pytest.raises(ValueError, match=message):
+        settled_mean(time, np.full_like(time, 1e-7), window, tolerance)
+
+
+def test_settled_mean_refuses_garbled_records():
+    time = uneven_time(30e-6, 20e-9, 200e-9, seed=20)
+    current = np.full_like(time, 1e-7)
+    current[-3] = np.inf
+    with pytest.raises(ValueError, match="non-finite"):
+        settled_mean(time, current, 2e-6, 5e-9)
+    with pytest.raises(ValueError, match="points"):
+        settled_mean(time, np.full(len(time) - 1, 1e-7), 2e-6, 5e-9)

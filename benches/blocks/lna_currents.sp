@@ -40,7 +40,8 @@ VT0    TRIM0  0      {vdd*(code-2*floor(code/2))}
 * ---------------------------------------------------------------- blocks, as in lna_top
 XREF   DREF   0      IBIAS  cgm_reference
 XBIAS  DBIAS  0      IBIAS VBN VBP                         lna_bias
-XIN    DIN    0      RFIN  STAGE1 VBN VBP                  lna_input
+* enabled, ENI high and ENB low
+XIN    DIN    0      RFIN  STAGE1 VBN VBP DIN 0            lna_input
 XGAIN  DGAIN  0      STAGE1 X VBN VBP                      lna_gain
 XAI    DAI    0      X VBPL                                lna_ai
 XTB    DBIAS  0      VBP VBND                              lna_trim_bias

@@ -29,7 +29,8 @@ XFIX   BOARD  RFIN   rf_fixture
 XSTAGE VDD    0      RFIN   OUT    SGR    PGB    VCAS   VBP  lna_input_stage
 VZ     SGF    SGR    dc 0 ac 0
 IZ     0      SGF    dc 0 ac 0
-XSERVO VDD    0      SGF    PGB    VCAS                     lna_input_servo
+* enabled, ENI high and ENB low
+XSERVO VDD    0      SGF    PGB    VCAS   VDD    0         lna_input_servo
 
 * ---------------------------------------------------------------- next stage and X
 XNEXT  VDD    0      OUT    X      VBN    VBP  lna_gain

@@ -11,3 +11,4 @@
 .include cells/lna_decap.spice
 .include cells/lna_trim_bias.spice
 .include cells/lna_esd.spice
+.include cells/lna_enable.spice

@@ -22,9 +22,9 @@ RT2    T2     TRIM2  1k
 RT1    T1     TRIM1  1k
 RT0    T0     TRIM0  1k
 
-* RF ports, every rail on the ideal supply
+* RF ports, every rail on the ideal supply, EN on VDD
 XFIX   P1     RFIN   rf_fixture
-XDUT   VDD    0      0      0      VDD    0      0      RFIN   RFOUT  IBIAS  TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  lna_top
+XDUT   VDD    0      0      0      VDD    0      0      RFIN   RFOUT  IBIAS  VDD    TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  lna_top
 V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
 
 * Operating point: a first guess for the input stage's servo loop
