@@ -68,6 +68,10 @@ The pins of lna_top are listed in this table.
    * - IBIAS
      - input
      - about 20 uA into the pin at tt, from a constant-gm reference
+   * - EN
+     - input
+     - static 1.8 V CMOS, high for on; low stops every current of the IP,
+       the current into IBIAS included (section 4.3)
    * - TRIM4 to TRIM0
      - input
      - static 1.8 V CMOS trim code, TRIM4 the most significant bit
@@ -283,6 +287,22 @@ and repeats the search 100 times with seeded errors of 0.05 dB rms on
 every reading and a fixture tilt drawn within 0.1 dB/GHz; it counts the
 trials whose chosen code puts the peak within 40 MHz of 2.44 GHz (95 or
 more, section 3).
+
+4.3 Power-down
+--------------
+
+EN low stops every current of the IP while the chip's bias reference
+stays on. lna_enable buffers the pin with two inverters, opens a switch
+in series with IBIAS, pulls VBN and VBND low and VBP and VBPL to VDD, and
+lna_input parks its servo with PGB at VDD and SG at VSS. When EN rises,
+the servo's start-up device (XSU, released by EN through XSUP) pulls PGB
+down until the stage carries current and SG returns near 0.8 V, and then
+turns off. The off current, from VDD and VDDO and into IBIAS with both
+rail clamps' leakage, is read 100 us into a transient with EN low, where
+two 10 us windows agree within 10 nA; it is still falling slowly there
+(design note 7.2), so the figure is an upper bound. The wake-up time is
+the time after EN rises until the gain of a 2.44 GHz tone stays within
+0.5 dB of its value 6 us later. Both are rows of section 3.
 
 4.2 Curves
 ----------

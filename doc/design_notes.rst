@@ -1093,3 +1093,59 @@ sparam run costs less: the 46 runs at tt took 373 CPU seconds against
 464. Under tester errors ss_cold's code in the package spreads over 25
 to 31, all within 40 MHz, so a single part's codes to spare can fall to
 none; the reserve row judges the trim without errors.
+
+7.2 Power-down and wake-up
+--------------------------
+EN's switches sit in a leaf of their own, lna_enable, on the rails that
+feed the blocks (a switch in series with IBIAS and pulls on the bias
+diode's node, VBND, VBP and VBPL), and in lna_input's servo, so no switch
+is on the RF path and the drawn lna_ai and lna_dac keep their layouts.
+With EN low the servo parks in its zero-current state, from which only a
+subthreshold current would pull PGB down, 2 to 20 ms against the 2 us of
+the wake-up row. The servo's own start-up (XSUP, XSUN, XSU) already pulls
+PGB down while SG is low, so XSUP's gate moved from VSS to ENB: the path
+is shut while EN is low and opens when EN rises, SU reaches 1.69 V 20 ns
+later and XSU pulls PGB to 0.34 V, and once SG is back near 0.8 V XSUN
+turns XSU off. A second device in parallel would be driven by the same
+signal and load the servo's high-impedance node more. Without XSU's path
+(the planted fault wakeup_startup) PGB was still within 25 mV of VDD 5 ms
+after EN rose at tt.
+
+The first IBIAS switch, 4/0.5 um, has its source on the reference diode
+at 0.78 V, so at ss_cold and 1.7 V only 0.9 V drove its gate: it sat near
+threshold, the pin rose to 1.29 V and IBIAS fell 2.3 %. At 8/0.15 um it
+drops 25 mV at ss_cold and 6 mV at ff_hot, and leaks 0.7 nA from the pin
+with EN low at ff_hot (operating-point sweeps, schematic).
+
+The off current first read 2 uA more than it is: the trapezoidal rule
+left an alternating current of 2.05 uA on the cut IBIAS node, which no
+device holds firmly. The power_down bench integrates with Gear, and the
+node then reads 2 pA. At 30 us the current was still falling (0.16 uA at
+tt): lna_ai's tail-mirror node NT and the follower's source have no
+current left and discharge only through their own diode-connected
+devices, so the current falls as 1/t, and NT's is multiplied 6.8 times
+into each side's sense pair. NT lies inside the drawn lna_ai, so a pull
+on it waits for a change of that layout; the bench reads at 100 us and
+asks the last two 10 us windows to agree within 10 nA, so its figure is
+an upper bound. At ff_hot 2.75 uA of the 2.89 uA is the drawn DAC's
+switch drivers and switches.
+
+The first wake-up bench took over 5 CPU-minutes at tt, because every
+corner of a PWL tone costs ngspice about five time points. It now drives
+bursts of 5 periods at 8 corners a period, one every 100 ns, reading the
+last 3 periods of each, within 0.03 dB of 40-period bursts at tt. At
+fs_cold its tone gain sat 0.15 dB above the small-signal S21 with EN
+high throughout, most likely the coarse step's error, so the settling is
+judged against the tone's own gain 6 us after EN rises; the small-signal
+S21 only shows that the amplifier is awake then.
+
+Run on the schematic with the extracted lna_ai and lna_dac (``signoff sim
+signoff/lna.toml power_down`` and ``wakeup``, each corner, ``-j 1``): off
+current 0.075 uA (tt), 0.050 (ss_cold), 2.89 (ff_hot), 0.174 (sf_hot) and
+0.055 (fs_cold); wake-up 0.880, 1.145, 0.648, 0.852 and 0.900 us; about
+9 and 41 to 50 CPU seconds a corner. At the eight crossings of
+benches/crossings.toml the wake-up took 0.650 to 1.190 us (fs_high_rc).
+Before and after EN at tt and ss_cold (sparam) and ss_cold (package) the
+locked rows read the same to the last digit or two, but for the mismatch
+rows, whose samples now draw onto other devices (s21_mismatch 16.863 to
+16.748 dB at tt, peak_mismatch 12.0 to 11.3 MHz).
