@@ -58,7 +58,7 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | `make` | runs the sparam testbench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the unit tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make package-sweep` | bisects the ground wires of the package bench at tt and ff_hot for the largest at which K stays above 1 |
-| `make -j2 crossings` | runs sparam at both supply ends, powerup and every block bench at each crossing of process, passives and temperature outside the locked corners (doc/crossings.rst) |
+| `make -j2 crossings` | runs sparam at both supply ends, powerup, wakeup and every block bench at each crossing of process, passives and temperature outside the locked corners (doc/crossings.rst) |
 | `make servo` | prints the loop gain and phase margin of the input stage's current servo at every corner and crossing |
 | `make currents` | prints each block's supply current at codes 0, 16 and 31 at the locked corners |
 | `make curves` | runs the curves bench at the five locked corners, two at a time, and draws S21, S11, NF and the trim curve of every corner into doc/ |
