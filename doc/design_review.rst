@@ -305,9 +305,11 @@ list them.
      - A tester's 0.05 dB repeatability or 0.1 dB/GHz of fixture tilt moves
        the apparent flat S21 peak by about 80 MHz.
      - untestable trim
-     - Open, with the modes: a trim figure that a tester reads well and a
-       seeded trim row.
-     - not built
+     - Closed: the trim reads the ratio of abs(S21) at 2.44 GHz times and
+       over 1.1, with a line fitted through four codes (design notes,
+       7.1), in the package at final test.
+     - trim_trials at every corner (100 seeded trials, 95 or more within
+       40 MHz)
    * - N1
      - A deep n-well does not separate VSSO from VSS at 7 to 20 GHz.
      - risks K in the package
@@ -318,9 +320,10 @@ list them.
    * - N2
      - The constant-gm servo parked with EN low can't restart within 2 us.
      - blocks wake-up
-     - Open, with the modes. A start-up path on PGB is in lna_input_servo
-       (design notes, 1.21); its release by EN is not built.
-     - not built (wake-up row)
+     - Closed: the servo's start-up path on PGB is shut while EN is low and
+       released when EN rises (design notes, 7.2); the planted fault
+       wakeup_startup leaves that path out.
+     - wakeup at every corner (2 us max), and at the crossings outside CI
    * - N3
      - With EN low, XCC and XRF still tie the stage to the pad.
      - blocks the shared pad
