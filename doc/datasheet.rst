@@ -1049,9 +1049,16 @@ on G/gm are estimated in design note 3.8.
 - mu in the package stays within a few percent of 1 at the low end of the
   sweep, where the output's DC blocks make abs(S22) approach 1.
 - Nothing here simulates ESD (section 6.1).
-- The trim is read from the S21 peak, which a tester cannot find to the
-  accuracy that the peak offset needs, and the LNA has no power-down or
-  low-gain mode yet.
+- With EN low RFIN is held at VSS through the feedback and sense
+  resistors (about 36.5 kohm), XRF and XCC still join the pad to the
+  stage, and XMN's channel is not kept from inverting, so the off LNA is
+  not yet fit to share its pad with a transmitter. The LNA has no
+  low-gain mode yet, and the Verilog-A model has no EN or GAIN.
+- The off current is an upper bound: lna_ai's tail-mirror node discharges
+  only through its own diode-connected device (design note 7.2).
+- Under tester errors the held code at ss_cold in the package spreads
+  over codes 25 to 31, so one part's codes to spare can fall to none,
+  while the reserve row judges the trim without errors (design note 7.1).
 - The behavioural model compresses 2.0 dB later than the transistors at
   tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
   model picks one code lower at four corners (doc/model.rst, section 3).
