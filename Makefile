@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sparam test unit model layout layout-plots layout-currents signoff pending crossings servo currents package-sweep package-substrate curves curve-plots records record-plots clean
+.PHONY: sparam test unit model layout layout-plots layout-currents signoff pending crossings servo currents stages package-sweep package-substrate curves curve-plots records record-plots clean
 
 # typical-corner S-parameters, noise and trim
 sparam:
@@ -79,6 +79,11 @@ servo:
 currents:
 	signoff sim -j 1 --out build/currents benches/crossings.toml lna_currents \
 	  --corner tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+# compression of the input stage, the gain stage and the follower, each on
+# its own block bench, at tt
+stages: layout
+	signoff sim -j 1 --out build/stages benches/stages.toml stage_compression --corner tt
 
 # largest ground wire that keeps K above 1 at tt and ff_hot, outside CI,
 # then the package bench with the substrate at 0.1 and 10 times its estimate

@@ -2,11 +2,18 @@
 * lna_input.spice    Resistive-feedback current-reuse input stage
 * ==========================================================================
 
-.subckt lna_input VDD VSS RFIN OUT VBN VBP
+.subckt lna_input VDD VSS RFIN OUT VBN VBP GAIN
 
 * VBN is not used: the servo sets the current from XRS, not from IBIAS.
-XSTAGE VDD   VSS   RFIN  OUT   SG    PGB   VCAS  VBP  lna_input_stage
-XSERVO VDD   VSS   SG    PGB   VCAS                   lna_input_servo
+XSTAGE VDD   VSS   RFIN  OUT   SG    PGB   VCAS  VBP  GAINB  lna_input_stage
+XSERVO VDD   VSS   SG    PGB   VCAS  GAIN             lna_input_servo
+
+* GAIN inverter
+* Smallest round sizes. It only holds XMLG's 10 um gate, which is static.
+XGP    GAINB GAIN  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+XGN    GAINB GAIN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 .ends lna_input
 
@@ -14,15 +21,20 @@ XSERVO VDD   VSS   SG    PGB   VCAS                   lna_input_servo
 * Amplifier, PMOS gate feed and cascode bias
 * ==========================================================================
 
-.subckt lna_input_stage VDD VSS RFIN OUT SG PGB VCAS VBP
+.subckt lna_input_stage VDD VSS RFIN OUT SG PGB VCAS VBP GAINB
 
 * Input device, 11 uA/um for gm/Id near 14
 XMN    NC    RFIN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5  as=44.95 pd=317.4  ps=327.98
 
-* Cascode, half width to keep drain capacitance off OUT
-XMC    OUT   VCAS  NC    VSS  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
-+ ad=21.75 as=23.2  pd=158.7  ps=169.28
+* Cascode, under half width to keep drain capacitance off OUT
+* 135 um and not 150 um, so that OUT carries about the capacitance it had
+* before XMLG was added. With 150 um the S21 peak at ss_cold fell by
+* 8.7 MHz in the package testbench, more than half of the 6.7 MHz code
+* step there, and the trim chose code 29, which leaves two codes to spare
+* (schematic).
+XMC    OUT   VCAS  NC    VSS  sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=30
++ ad=19.575 as=20.88 pd=143.7 ps=153.28
 
 * Current-reuse PMOS, 0.18 um
 * Not minimum length, because the output conductance at 0.15 um rises by
@@ -46,6 +58,22 @@ XCI    VDDI  VSS              sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * filter and the follower's gate stopper cost 0.3 dB of NF at tt, and a
 * longer RF takes back 0.2 dB of it for 2 dB of S11 (design notes, 1.23).
 XRF    OUT   RFIN  VSS        sky130_fd_pr__res_high_po w=2.85 l=3.1
+
+* Low-gain feedback, about 210 ohm across XRF with GAIN low
+* RFIN and OUT sit near 0.75 V, so a 1.8 V gate leaves a plain NMOS
+* little overdrive: at ss_cold a 10 um device read 1.05 kohm, the low-Vt
+* device 340 ohm (166 ohm at tt). XMLG is the narrowest low-Vt switch
+* that gives about 12 dB at tt with the mirror leg of lna_input_servo,
+* because every fF on OUT lowers the S21 peak. Its drain, the smaller
+* diffusion, faces OUT. Off, it puts about 5 fF on OUT and 5 fF on RFIN
+* (schematic).
+XMLG   OUT   GAINB NLG   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45  as=2.9   pd=10.58  ps=21.16
+* two 101 ohm units, the kit's 5.73 um width at its shortest
+* About a quarter of the branch, so that the step holds better over the
+* corners than the switch alone.
+XRLG0  NLG   RFIN  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRLG1  NLG   RFIN  VSS        sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * PMOS gate coupling, 4.1 pF
 * The bottom plate faces PG, so its parasitic stays off RFIN.
@@ -81,7 +109,7 @@ XCV    VCAS  VSS              sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * over the resistor corner, temperature and the reference current. A bias
 * from IBIAS let gm fall as 1/R^2 and with the mobility when hot.
 
-.subckt lna_input_servo VDD VSS SG PGB VCAS
+.subckt lna_input_servo VDD VSS SG PGB VCAS GAIN
 
 * Sense copies, 1/30 and 4/30 of XMN
 XMNA   SNA   SG    VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
@@ -103,6 +131,19 @@ XMY    SY    SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 + ad=8.12  as=8.12  pd=60.06  ps=60.06
 XMZ    PGB   SY    VDD   VDD  sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13
 + ad=8.12  as=8.12  pd=60.06  ps=60.06
+
+* Low-gain mirror leg, 8 of XMZ's 4u/0.5u fingers
+* With GAIN low XMNB must carry 21/13 of XMNA's current, which balances
+* at a lower gm, and the stage's current falls from 3.1 to 1.4 mA at tt.
+* That alone would raise the input resistance, and XMLG brings it back.
+* More fingers lowered SG until the start-up's SU rose (0.68 V with 13
+* fingers at ff_hot). With GAIN high XMZS is off and nothing is added in
+* series with the servo, which keeps its figures (schematic).
+XMZL   PGB   SY    NZ    VDD  sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8
++ ad=4.64  as=5.22  pd=36.64  ps=41.22
+* switch, 4 um, about 20 mV of drop at the leg's current
+XMZS   NZ    GAIN  VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * Start-up
 * The servo also balances with no current: PGB at VDD, SG at VSS and RFIN

@@ -2,11 +2,11 @@
 * lna_top.spice    2.44 GHz inductorless LNA, top level
 * ==========================================================================
 
-.subckt lna_top VDD VSS VSSI VSSD VDDO VSSO VSSDO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt lna_top VDD VSS VSSI VSSD VDDO VSSO VSSDO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GAIN
 
 * blocks
 XBIAS  VDD VSS IBIAS VBN VBP                       lna_bias
-XIN    VDD VSSI RFIN STAGE1 VBN VBP                lna_input
+XIN    VDD VSSI RFIN STAGE1 VBN VBP GAIN           lna_input
 XGAIN  VDD VSS STAGE1 X VBN VBP                    lna_gain
 XAI    VDD VSS X VBPL                              lna_ai
 XTB    VDD VSS VBP VBND                          lna_trim_bias

@@ -30,3 +30,26 @@ def pwl_tone(amplitude, frequency, start, periods, points_per_period=24):
 
 def pwl_text(pairs):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in pairs)
+
+
+def pwl_bursts(amplitude, frequency, starts, periods, points_per_period=24):
+    """Sine bursts at each start as PWL corners, and the fundamental of each.
+
+    Every burst is pwl_tone's, so it starts at phase 0 and ends at zero,
+    and the line rests at 0 V between them. A burst may not run into the
+    next one.
+    """
+    starts = [float(start) for start in starts]
+    if not starts:
+        raise ValueError("pwl_bursts needs at least one start")
+    length = periods / frequency if frequency > 0 else 0.0
+    for earlier, later in zip(starts, starts[1:]):
+        if later < earlier + length:
+            raise ValueError(f"the burst at {later:g} s starts before the one at {earlier:g} s ends")
+    pairs, fundamental = [], None
+    for index, start in enumerate(starts):
+        burst, fundamental = pwl_tone(amplitude, frequency, start, periods, points_per_period)
+        if index > 0 and burst[0] == (0.0, 0.0):
+            burst = burst[1:]
+        pairs.extend(burst)
+    return pairs, fundamental

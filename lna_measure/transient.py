@@ -7,7 +7,7 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from lna_measure.validate import finite_array, finite_number, same_length
+from lna_measure.validate import finite_array, finite_number, increasing, same_length
 
 MINIMUM_WINDOW_POINTS = 3
 MINIMUM_POINTS_PER_PERIOD = 10
@@ -125,6 +125,33 @@ def settle_time(time, v, t_start, tolerance):
             f"v settles only at {settled:g} s, inside the last 5% of the record "
             f"(from {tail_start:g} s)")
     return float(settled - t_start)
+
+
+def sampled_settle_time(times, values, t_switch, settled, tolerance):
+    """Time after t_switch from the first sample after which every sample
+    stays within tolerance of settled.
+
+    The samples are readings at discrete times (a tone's gain read in
+    bursts, for one), so the answer is a bound on the sampling grid: the
+    first qualifying sample's time less t_switch. Every sample must come
+    after the switch, and the last must lie within tolerance, or the
+    record shows no settling.
+    """
+    times = increasing(times, "times", minimum_length=1)
+    values = finite_array(values, "values", minimum_length=1)
+    same_length(times, values, "times", "values")
+    t_switch = finite_number(t_switch, "t_switch")
+    settled = finite_number(settled, "settled")
+    tolerance = finite_number(tolerance, "tolerance", positive=True)
+    if times[0] <= t_switch:
+        raise ValueError(f"the first sample at {times[0]:g} s is not after the switch at {t_switch:g} s")
+
+    outside = np.flatnonzero(np.abs(values - settled) > tolerance)
+    if outside.size and outside[-1] == len(values) - 1:
+        raise ValueError(f"the last sample {values[-1]:g} is still more than {tolerance:g} "
+                         f"from {settled:g}")
+    first = int(outside[-1]) + 1 if outside.size else 0
+    return float(times[first] - t_switch)
 
 
 def tone_amplitude(time, v, frequency, t_start, t_stop):

@@ -40,7 +40,7 @@ VT0    TRIM0  0      {vdd*(code-2*floor(code/2))}
 * ---------------------------------------------------------------- blocks, as in lna_top
 XREF   DREF   0      IBIAS  cgm_reference
 XBIAS  DBIAS  0      IBIAS VBN VBP                         lna_bias
-XIN    DIN    0      RFIN  STAGE1 VBN VBP                  lna_input
+XIN    DIN    0      RFIN  STAGE1 VBN VBP DIN              lna_input
 XGAIN  DGAIN  0      STAGE1 X VBN VBP                      lna_gain
 XAI    DAI    0      X VBPL                                lna_ai
 XTB    DBIAS  0      VBP VBND                              lna_trim_bias

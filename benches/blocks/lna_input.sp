@@ -26,7 +26,7 @@ XFIX   BOARD  RFIN   rf_fixture
 
 * Stage and its load
 * RX and CX stand in for the active inductor and buffer at X.
-XDUT   VDD    0      RFIN OUT VBN VBP lna_input
+XDUT   VDD    0      RFIN OUT VBN VBP VDD lna_input
 XNEXT  VDDN   0      OUT  X   VBN VBP lna_gain
 RX     VDDN   X      200 noisy=0
 CX     X      0      0.5p

@@ -26,10 +26,10 @@ XFIX   BOARD  RFIN   rf_fixture
 
 * ---------------------------------------------------------------- stage with the loop opened at SG
 * SGR is the return side (XRT), SGF the forward side (the gates).
-XSTAGE VDD    0      RFIN   OUT    SGR    PGB    VCAS   VBP  lna_input_stage
+XSTAGE VDD    0      RFIN   OUT    SGR    PGB    VCAS   VBP  0    lna_input_stage
 VZ     SGF    SGR    dc 0 ac 0
 IZ     0      SGF    dc 0 ac 0
-XSERVO VDD    0      SGF    PGB    VCAS                     lna_input_servo
+XSERVO VDD    0      SGF    PGB    VCAS   VDD               lna_input_servo
 
 * ---------------------------------------------------------------- next stage and X
 XNEXT  VDD    0      OUT    X      VBN    VBP  lna_gain

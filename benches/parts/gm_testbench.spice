@@ -16,7 +16,7 @@ XBIAS  VDD    0      IBIAS  VBN    VBP    lna_bias
 
 * blocks ahead of X, as in lna_top
 XFIX   P1     RFIN   rf_fixture
-XIN    VDD    0      RFIN   STAGE1 VBN    VBP    lna_input
+XIN    VDD    0      RFIN   STAGE1 VBN    VBP    VDD    lna_input
 XGAIN  VDD    0      STAGE1 X      VBN    VBP    lna_gain
 CWIN   RFIN   0      15f
 CWS1   STAGE1 0      15f

@@ -24,8 +24,14 @@ RT0    T0     TRIM0  1k
 
 * RF ports, every rail on the ideal supply
 XFIX   P1     RFIN   rf_fixture
-XDUT   VDD    0      0      0      VDD    0      0      RFIN   RFOUT  IBIAS  TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  lna_top
+XDUT   VDD    0      0      0      VDD    0      0      RFIN   RFOUT  IBIAS  TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  GAIN  lna_top
 V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
+
+* gain pin, tied to VDD through 0 V
+* The low-gain bench sets gain_pin to 0 to pull GAIN to VSS, or alters
+* VGAIN to step it in a transient.
+.param gain_pin=1
+VGAIN  GAIN   VDD    dc {vdd*(gain_pin-1)}
 
 * Operating point: a first guess for the input stage's servo loop
 * From ngspice's own starting point, Newton's iteration fails after its

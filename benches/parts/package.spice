@@ -92,7 +92,7 @@ IRAILO DIE_VSSO DIE_VDDO  dc 0 ac 0
 * RF path, each pin behind its own pad and bondwire
 XFIX   P1     RFIN   DIE_VSSI rf_fixture_return
 XFIXO  P2     RFOUT  DIE_VSSO rf_fixture_return
-XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO DIE_VSSDO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lna_top
+XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO DIE_VSSDO RFIN RFOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIE_VDD lna_top
 
 * Operating point: a first guess for the input stage's servo loop
 * From ngspice's own starting point, Newton's iteration fails after its
