@@ -25,7 +25,7 @@ RT0    T0     TRIM0  1k
 
 * RF ports, every ground on the ideal ground
 XFIX   P1     RFIN   rf_fixture
-XDUT   VDD    0      0      0      VDDO   0      0      RFIN   RFOUT  IBIAS  EN     TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  lna_top
+XDUT   VDD    0      0      0      VDDO   0      0      RFIN   RFOUT  IBIAS  EN     TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  VDD    lna_top
 V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
 
 * Operating point: the servo loop's seed of the sparam testbench
