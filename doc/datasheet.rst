@@ -75,6 +75,10 @@ The pins of lna_top are listed in this table.
    * - TRIM4 to TRIM0
      - input
      - static 1.8 V CMOS trim code, TRIM4 the most significant bit
+   * - GAIN
+     - input
+     - static 1.8 V CMOS, high for full gain; low lowers S21 by about
+       12 dB at tt (section 4.4)
 
 2. Conditions
 =============
@@ -303,6 +307,23 @@ two 10 us windows agree within 10 nA; it is still falling slowly there
 (design note 7.2), so the figure is an upper bound. The wake-up time is
 the time after EN rises until the gain of a 2.44 GHz tone stays within
 0.5 dB of its value 6 us later. Both are rows of section 3.
+
+4.4 Low-gain mode
+-----------------
+
+GAIN low takes the whole step inside the input stage. A low-Vt switch
+XMLG with two 101 ohm units in series puts about 210 ohm across the
+feedback resistor XRF, which lowers the stage's gain, and a mirror leg
+of the servo (XMZL through XMZS) lowers its gm, so the stage's current
+falls from 3.1 to 1.4 mA at tt and the input resistance, which the lower
+feedback resistance would pull down, stays near 50 ohm. The trim code is
+held from the full-gain trim. A step anywhere before the follower raises
+the follower-limited compression point by the size of the step, and the
+nodes of the gain stage cannot carry a switch's capacitance without
+moving the S21 peak, so no part of the step is taken later (design note
+7.3). The rows of the mode are in section 3. The step is specified at
+tt; at ss_cold it is about 8 dB, because the switch's resistance still
+spreads about two to one over the corners.
 
 4.2 Curves
 ----------
@@ -1052,8 +1073,10 @@ on G/gm are estimated in design note 3.8.
 - With EN low RFIN is held at VSS through the feedback and sense
   resistors (about 36.5 kohm), XRF and XCC still join the pad to the
   stage, and XMN's channel is not kept from inverting, so the off LNA is
-  not yet fit to share its pad with a transmitter. The LNA has no
-  low-gain mode yet, and the Verilog-A model has no EN or GAIN.
+  not yet fit to share its pad with a transmitter. The Verilog-A model
+  has no EN or GAIN.
+- The low-gain step is 12 dB at tt but about 8 dB at ss_cold (section
+  4.4).
 - The off current is an upper bound: lna_ai's tail-mirror node discharges
   only through its own diode-connected device (design note 7.2).
 - Under tester errors the held code at ss_cold in the package spreads

@@ -1149,3 +1149,67 @@ Before and after EN at tt and ss_cold (sparam) and ss_cold (package) the
 locked rows read the same to the last digit or two, but for the mismatch
 rows, whose samples now draw onto other devices (s21_mismatch 16.863 to
 16.748 dB at tt, peak_mismatch 12.0 to 11.3 MHz).
+
+7.3 Low-gain step
+-----------------
+Each stage's compression was read on its own block bench at tt with
+GAIN high and the held code 12 (``make stages``, benches/stages.toml,
+each level held 60 periods and read over the last 20). The input stage
+into the gain stage gains 14.66 dB from the source to STAGE1 and
+compresses by 1 dB at 587 mV peak on STAGE1, -14.5 dBm referred to the
+LNA's input; the gain stage with the active inductor at -21.9 dBm; the
+follower into 50 ohm at -24.7 dBm. Design review N4 took OUT at 0.5 V and
+a compression near -24 dBm for the input stage; RFIN and OUT sit at
+0.79 V at tt (0.68 to 0.84 V over the corners) with NC at 0.31 V, and the
+follower limits first. A step anywhere before the follower raises its
+compression point by the step, the nodes X and DRAIN of the gain stage
+move the S21 peak about 1.1 MHz for every fF, and halving the gain
+stage's current takes only 1.2 dB off while shrinking its own range. The
+whole step is therefore taken inside the input stage, whose gain and
+match can both be set there.
+
+About 150 ohm across XRF alone gave 12 dB, but S11 read -7.57 dB at
+fs_cold, because the input resistance fell to about 23 ohm. The servo's
+gm is lowered too: a mirror leg switched in by XMZS, so the stage's
+current falls from 3.1 to 1.4 mA at tt and the input resistance comes
+back near 50 ohm; with GAIN high the leg only loads DC nodes. A series
+switch on XRS instead would have cost 0.014 dB of NF with GAIN high
+through its 5 ohm. A leg of 13 fingers or more, or XRS at 2.5 times or
+more, lifted the start-up node SU to 0.27 to 0.72 V, so the start-up
+fought the servo; the leg stops at 8 fingers (SU at 0.078 V or less).
+
+A plain NMOS switch at the 0.8 V node read 2.2 kohm per 10 um at
+ss_cold, seven times tt, so XMLG is a low-Vt device (about two to one
+over the corners) with two 101 ohm units in series. That spread is why
+the step is about 8 dB at ss_cold against 11.6 at tt. XMLG off puts
+about 5 fF on OUT and on RFIN: alone it cost 0.024 dB of NF at tt, and at
+ss_cold in the package it lowered the S21 peak by 8.7 MHz, more than half
+the code's step there, so the trim chose code 29 and left two codes to
+spare against the reserve row's three. The cascode XMC went from 150 to
+135 um, which takes about 6 fF off OUT (peak up 4.4 MHz at tt, NF up
+0.013 dB); ss_cold in the package then trims to code 28 again, 1.7 MHz
+from 2.44 GHz. A shunt at X, switches at DRAIN and MIM-coupled shunts at
+OUT or RFIN were dropped, since a MIM's bottom plate alone adds 10 to
+30 fF in layout.
+
+The settling after a switch of GAIN is read from tone bursts at 20, 100,
+300 and 900 ns after each switch, so the figure is a bound on that grid.
+Bursts written into the netlist (drive_bursts.spice) replaced an altered
+PWL source, whose long vector came out garbled with 2 V peaks. The
+compression point is one stepped transient, each level held 25 periods
+and read over its last 8, with the gain drifting 0.044 dB at most over
+that window; like the locked row's quick 20 ns sweep, it may read a
+little low.
+
+Run on the schematic with the extracted lna_ai and lna_dac (``signoff sim
+signoff/lna.toml low_gain``, each corner, ``-j 1``) before the merge with
+EN and the ratio trim: step 11.615 dB at tt (7.957 ss_cold, 12.309
+ff_hot, 11.121 sf_hot, 11.994 fs_cold), IP1dB -14.77 dBm at tt, NF 10.88,
+8.47, 12.56, 11.63 and 10.19 dB, S11 -12.34 to -10.80 dB, K 371 or more
+and mu 1.101 or more at every code, settling 0.30 us at tt; 74 CPU
+seconds at tt and about 23 elsewhere. The same bench after the merge
+read the same at tt. With GAIN high, nf_typical reads 4.971 dB against
+4.938 and the sparam rows at tt and ss_cold, stability at ff_hot and the
+package at ss_cold stay met (package_reserve 3 at ss_cold). The servo's
+loop with GAIN low keeps 102 to 113 degrees of phase margin at the five
+corners, and a powerup run with GAIN held low settles in 1.81 us at tt.

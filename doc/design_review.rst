@@ -332,8 +332,12 @@ list them.
    * - N4
      - A low-gain step cut only after the input stage can't reach -18 dBm.
      - blocks the low-gain P1dB
-     - Open, with the modes.
-     - not built (low-gain rows)
+     - Closed: the stage's bias point is higher than the finding took
+       (OUT near 0.79 V, compression at -14.5 dBm referred to the input),
+       and the whole step is taken inside the input stage, with the match
+       held by a lower servo gm (design notes, 7.3).
+     - low_gain_step, low_gain_p1db, low_gain_nf, low_gain_s11,
+       low_gain_k, low_gain_mu, low_gain_settle
    * - N5
      - CI took 273 CPU-minutes on a clean clone.
      - blocks CI on a 2-core machine
