@@ -44,10 +44,12 @@ Every row is met, and both configurations end in SIGNOFF PASS. The same run meet
 | VSSI | ground | lna_input's own ground, to which RFIN is referred |
 | VSSD | ground | return of the decoupling on VDD |
 | VSSDO | ground | return of the decoupling on VDDO |
-| RFIN | input | from the pad, DC level set by the input stage (about 0.5 V at tt) |
+| RFIN | input | from the pad, DC level set by the input stage (about 0.8 V at tt) |
 | RFOUT | output | 50 ohm, AC-coupled inside by 10 pF |
 | IBIAS | input | current into the pin from a constant-gm reference, 20 uA at tt |
+| EN | input | static 1.8 V CMOS, high for on; low stops every current of the IP, the current into IBIAS included |
 | TRIM4 to TRIM0 | input | static 1.8 V CMOS trim code, TRIM4 is the MSB |
+| GAIN | input | static 1.8 V CMOS, high for full gain; low lowers S21 by about 12 dB at tt |
 
 ## 3. Use
 
@@ -59,6 +61,7 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | `make test` | runs what CI runs: the unit tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make package-sweep` | bisects the ground wires of the package bench at tt and ff_hot for the largest at which K stays above 1 |
 | `make -j2 crossings` | runs sparam at both supply ends, powerup, wakeup and every block bench at each crossing of process, passives and temperature outside the locked corners (doc/crossings.rst) |
+| `make stages` | reads the 1-dB compression point of each stage on its block bench at tt (design notes, 7.3) |
 | `make servo` | prints the loop gain and phase margin of the input stage's current servo at every corner and crossing |
 | `make currents` | prints each block's supply current at codes 0, 16 and 31 at the locked corners |
 | `make curves` | runs the curves bench at the five locked corners, two at a time, and draws S21, S11, NF and the trim curve of every corner into doc/ |
