@@ -122,7 +122,7 @@ The figures are for the conditions in this table.
 The rows below are the specification's, with the worst value over each
 row's points. They come from ``signoff run signoff/lna.toml`` in CI
 (``.ci/run``) on a clean clone of these circuits and layouts on
-2026-12-25 (700 s of wall time beside the run of
+2026-12-25 (941 s of wall time beside the run of
 signoff/lna_core.toml), which ended in SIGNOFF PASS with its planted
 fault caught. lna_ai and lna_dac are simulated from
 their extracted layout (Magic, capacitance only, section 7), the other
@@ -138,35 +138,35 @@ fitted from block simulations with the whole chain (doc/model.rst).
      - Where
    * - S21 at 2.44 GHz, held code
      - 11 dB min
-     - 15.44 dB
+     - 15.64 dB
      - ff_hot, 1.7 V, 85 C
    * - S21 peak offset at the trim point
      - 40 MHz max
-     - 16.6 MHz
+     - 21.8 MHz
      - ff_hot
    * - Noise figure, 290 K source
      - 6.5 dB max
-     - 5.94 dB
+     - 5.97 dB
      - ss_cold, 1.7 V, 85 C
    * - Noise figure at tt (stretch)
      - 5 dB max
-     - 4.94 dB
+     - 4.97 dB
      - tt
    * - S11, held code
      - -7 dB max
-     - -8.15 dB
+     - -8.09 dB
      - ss_cold, 1.7 V, 85 C
    * - Rollett K, 0.1 to 10 GHz, every code
      - above 1
-     - 186.2
+     - 185.9
      - ss_cold, 1.9 V, -20 C
    * - Ring ratio, every code
      - 0.1 max
-     - 0.0023
+     - 0.0026
      - ss_cold
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0022
+     - 0.0025
      - ss_cold, 1.7 V, 85 C
    * - Settling after the supply ramp
      - 5 us max
@@ -174,31 +174,31 @@ fitted from block simulations with the whole chain (doc/model.rst).
      - ss_cold
    * - Tone gain after power-up, tt
      - 11 dB min
-     - 18.59 dB
+     - 18.57 dB
      - tt
    * - Tone gain after power-up
      - 11 dB min
-     - 16.45 dB
+     - 16.68 dB
      - ff_hot
    * - Supply power, tt
      - 34 mW max
-     - 20.73 mW
+     - 20.68 mW
      - tt
    * - Input P1dB, tt
      - -30 dBm min
-     - -25.16 dBm
+     - -25.13 dBm
      - tt
    * - S21 under mismatch, 12 samples
      - 11 dB min
-     - 16.86 dB
-     - tt, 85 C, sample 5
+     - 16.80 dB
+     - tt, 85 C, sample 10
    * - Peak offset under mismatch, 12 samples
      - 40 MHz max
-     - 12.0 MHz
-     - tt, sample 11
+     - 17.1 MHz
+     - tt, sample 5
    * - Model against transistors, peak S21
      - 1 dB max
-     - 0.139 dB
+     - 0.140 dB
      - tt
 
 The project's own rows, from the same run and with the same netlists, are
@@ -217,15 +217,70 @@ below. The package rows are in section 6.
      - ff_hot, 1.9 V, -20 C
    * - Largest abs(S11 S22 - S12 S21), every code
      - 1 max
-     - 0.560
+     - 0.528
      - fs_cold, 1.9 V, -20 C
    * - Ring ratio under mismatch, held code, 12 samples
      - 0.1 max
-     - 0.0015
-     - tt, 85 C, sample 6
+     - 0.0018
+     - tt, 85 C, sample 2
    * - Gain drift over the last 50 ns of each compression step
      - 0.1 dB max
      - 0.014 dB
+     - tt
+
+The rows of the modes, from the same run, are below (sections 4.1, 4.3
+and 4.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Trim trials within 40 MHz, of 100, in the package
+     - 95 min
+     - 99
+     - ff_hot
+   * - Off current (VDD, VDDO and IBIAS), EN low, tt
+     - 1 uA max
+     - 0.075 uA
+     - tt
+   * - Off current, EN low
+     - 10 uA max
+     - 2.94 uA
+     - ff_hot
+   * - Wake-up after EN rises, S21 within 0.5 dB
+     - 2 us max
+     - 1.13 us
+     - ss_cold
+   * - Low-gain step of S21, tt
+     - 9 to 15 dB
+     - 11.6 dB
+     - tt
+   * - Input P1dB, GAIN low, tt
+     - -18 dBm min
+     - -14.8 dBm
+     - tt
+   * - Noise figure, GAIN low
+     - 15 dB max
+     - 12.5 dB
+     - ff_hot
+   * - S11, GAIN low
+     - -7 dB max
+     - -10.8 dB
+     - ss_cold
+   * - Rollett K, GAIN low, every code
+     - 1 min
+     - 371
+     - ss_cold
+   * - mu, GAIN low, every code
+     - 1 min
+     - 1.101
+     - ff_hot
+   * - Settling after a switch of GAIN, tt
+     - 1 us max
+     - 0.3 us
      - tt
 
 The rows of the drawn core come from ``signoff run
@@ -254,8 +309,8 @@ lna_dac. DRC, LVS and extraction pass on both cells.
 
 The supply power includes the 0.1 mW of the bias reference of the
 testbench. The compression point is read with the bias settled: a quick
-20 ns sweep gives -26.05 dBm, and three steps of 180 ns about it give
--25.16 dBm.
+20 ns sweep gives -26.02 dBm, and three steps of 180 ns about it give
+-25.13 dBm.
 
 4. Trim and curves
 ==================
@@ -527,11 +582,11 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - fs_cold
    * - Rollett K, 0.1 to 20 GHz, every code, 0.2 nH
      - 1 min
-     - 3.42
-     - 3.70
-     - 3.15
-     - 2.77
-     - 4.32
+     - 3.44
+     - 3.73
+     - 3.16
+     - 2.79
+     - 4.36
    * - mu, same span, 0.2 nH
      - 1 min
      - 1.014
@@ -548,9 +603,9 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 0.987
    * - Rollett K, every code, 0.5 nH
      - 1 min
-     - 1.48
+     - 1.49
      - 1.50
-     - 1.46
+     - 1.47
      - 1.39
      - 1.61
    * - mu, every code, 0.5 nH
@@ -569,59 +624,59 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
      - 0.974
    * - S21 at 2.44 GHz, held code (dB)
      - 11 dB min
-     - 17.17
-     - 16.17
-     - 15.28
-     - 15.82
-     - 17.60
+     - 17.14
+     - 16.13
+     - 15.52
+     - 15.79
+     - 17.57
    * - S11, held code (dB)
      - -7 dB max
-     - -15.02
-     - -11.26
-     - -13.47
-     - -13.19
-     - -17.31
+     - -14.78
+     - -11.13
+     - -13.57
+     - -13.04
+     - -16.88
    * - Noise figure (dB)
      - 6.5 dB max
-     - 4.91
-     - 4.67
-     - 5.50
-     - 5.64
-     - 4.26
+     - 4.94
+     - 4.70
+     - 5.49
+     - 5.67
+     - 4.30
    * - Peak offset at the trim point (MHz)
      - 40 max
-     - 3.6
-     - 0.1
-     - 14.6
-     - 2.8
-     - 4.0
+     - 4.7
+     - 1.7
+     - 15.1
+     - 1.6
+     - 5.1
    * - Trim code
      - 
      - 15
      - 28
-     - 8
+     - 7
      - 13
      - 18
    * - Codes to spare
      - 3 min
      - 15
      - 3
-     - 8
+     - 7
      - 13
      - 13
    * - Ring ratio, held code
      - 0.1 max
-     - 0.0013
-     - 0.0020
-     - 0.0006
+     - 0.0016
+     - 0.0022
+     - 0.0008
+     - 0.0018
      - 0.0015
-     - 0.0012
    * - 1 V on the board's VDD, at RFOUT (dB down)
      - 20 min
-     - 28.4
+     - 28.3
      - 32.4
-     - 28.9
-     - 31.0
+     - 28.4
+     - 30.9
      - 26.7
    * - 1 V on the board's VDDO, at RFOUT (dB down)
      - 20 min
@@ -647,7 +702,7 @@ between the die's rails from 0.1 to 10 GHz, at the held code.
 
 K is worst at code 0 at every corner, and so are mu and abs(S22) but
 at ff_hot with 0.5 nH, where mu is worst at code 31 and abs(S22) at code
-1. mu stays within
+3. mu stays within
 a few percent of 1 at the low end of the sweep, where the output's DC
 blocks make abs(S22) approach 1. The rail impedance of VDD peaks between
 0.44 and 0.63 GHz and that of VDDO near 2.1 GHz.

@@ -1213,3 +1213,12 @@ read the same at tt. With GAIN high, nf_typical reads 4.971 dB against
 package at ss_cold stay met (package_reserve 3 at ss_cold). The servo's
 loop with GAIN low keeps 102 to 113 degrees of phase margin at the five
 corners, and a powerup run with GAIN held low settles in 1.81 us at tt.
+
+CI on a clean clone of commit d7afc9a, which holds the ratio trim, EN
+and GAIN, with an empty HOME and no other simulation on the 8 cores,
+took 949 s of wall time and 103.4 CPU-minutes (6207 s, user and system,
+children included). signoff/lna.toml ended in SIGNOFF PASS in 941 s
+(41 of 41 rows, both planted faults caught) and signoff/lna_core.toml in
+520 s beside it (4 of 4 rows, DRC, LVS and extraction, both faults
+caught). The mode rows added about 31 CPU-minutes to the 72.5 of note
+2.16.
