@@ -28,7 +28,7 @@ READ_PERIODS = 8
 COMPRESSION_STEP = 40e-12
 
 # settling, tone bursts before and after each switch of GAIN
-# The gain is read in bursts of 12 periods, over their last 6, so that
+# The gain is read in bursts of 10 periods, over their last 5, so that
 # the step limit between bursts can stay at 2 ns. A burst ahead of each
 # switch checks the transient's reading against the S-parameters.
 BURST_AMPLITUDE = 6.32e-3

@@ -28,11 +28,9 @@ XMN    NC    RFIN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5  as=44.95 pd=317.4  ps=327.98
 
 * Cascode, under half width to keep drain capacitance off OUT
-* 135 um and not 150 um, so that OUT carries about the capacitance it had
-* before XMLG was added. With 150 um the S21 peak at ss_cold fell by
-* 8.7 MHz in the package testbench, more than half of the 6.7 MHz code
-* step there, and the trim chose code 29, which leaves two codes to spare
-* (schematic).
+* 135 um, which takes about the 5 fF of XMLG back off OUT. Each fF there
+* lowers the S21 peak at ss_cold in the package by about 1.1 MHz, and
+* half a code's step there is 3.4 MHz (design notes, 7.3).
 XMC    OUT   VCAS  NC    VSS  sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=30
 + ad=19.575 as=20.88 pd=143.7 ps=153.28
 

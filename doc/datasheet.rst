@@ -340,7 +340,9 @@ lna_measure/trim.py and Testbench.trim run this search on the
 transistors in every bench, on the specification's fixture for the locked
 rows and in the package for the package rows. At the code that puts the
 peak on 2.44 GHz, R reads -0.05 dB (ff_hot, fixture) to -0.11 dB
-(ss_cold, package), and it moves 0.19 to 0.28 dB for 50 MHz of peak. The
+(ss_cold, package), and it moves 0.19 to 0.28 dB for 50 MHz of peak
+(every code at each corner's trim point, schematic with the extracted
+lna_ai and lna_dac, design note 7.1). The
 row trim_trials reads all 32 codes once in the package at each corner
 and repeats the search 100 times with seeded errors of 0.05 dB rms on
 every reading and a fixture tilt drawn within 0.1 dB/GHz; it counts the
@@ -377,8 +379,10 @@ the follower-limited compression point by the size of the step, and the
 nodes of the gain stage cannot carry a switch's capacitance without
 moving the S21 peak, so no part of the step is taken later (design note
 7.3). The rows of the mode are in section 3. The step is specified at
-tt; at ss_cold it is about 8 dB, because the switch's resistance still
-spreads about two to one over the corners.
+tt; at ss_cold it is about 8 dB (7.96 dB, the low_gain bench at ss_cold,
+schematic with the extracted lna_ai and lna_dac, design note 7.3),
+because the switch's resistance still spreads about two to one over the
+corners.
 
 4.2 Curves
 ----------
@@ -1130,13 +1134,15 @@ on G/gm are estimated in design note 3.8.
   stage, and XMN's channel is not kept from inverting, so the off LNA is
   not yet fit to share its pad with a transmitter. The Verilog-A model
   has no EN or GAIN.
-- The low-gain step is 12 dB at tt but about 8 dB at ss_cold (section
+- The low-gain step is 11.6 dB at tt but about 8 dB at ss_cold (section
   4.4).
 - The off current is an upper bound: lna_ai's tail-mirror node discharges
   only through its own diode-connected device (design note 7.2).
 - Under tester errors the held code at ss_cold in the package spreads
-  over codes 25 to 31, so one part's codes to spare can fall to none,
-  while the reserve row judges the trim without errors (design note 7.1).
+  over codes 25 to 31 (trim_trials at ss_cold, schematic with the
+  extracted lna_ai and lna_dac), so one part's codes to spare can fall to
+  none, while the reserve row judges the trim without errors (design note
+  7.1).
 - The behavioural model compresses 2.0 dB later than the transistors at
   tt, and its S21 peak lies up to 30 MHz above theirs, so a trim on the
   model picks one code lower at four corners (doc/model.rst, section 3).

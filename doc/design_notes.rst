@@ -1221,4 +1221,9 @@ children included). signoff/lna.toml ended in SIGNOFF PASS in 941 s
 (41 of 41 rows, both planted faults caught) and signoff/lna_core.toml in
 520 s beside it (4 of 4 rows, DRC, LVS and extraction, both faults
 caught). The mode rows added about 31 CPU-minutes to the 72.5 of note
-2.16.
+2.16. With the low-gain leg and the narrower cascode, the seed of note
+2.16 no longer spares gmin stepping everywhere: in the stability runs of
+that CI, 4 of the 45 points fell back to it (tt at -20 C and 1.7 and
+1.8 V, ff_hot at 85 C and 1.7 V, fs_cold at -20 C and 1.9 V). The seed
+now sits in one part, servo_seed.spice, which the sparam, package and
+EN testbenches include.

@@ -28,9 +28,5 @@ XFIX   P1     RFIN   rf_fixture
 XDUT   VDD    0      0      0      VDDO   0      0      RFIN   RFOUT  IBIAS  EN     TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  VDD    lna_top
 V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
 
-* Operating point: the servo loop's seed of the sparam testbench
-* It only seeds the first steps, and an operating point with EN low
-* finds the parked servo from it (design notes, 2.16).
-.nodeset v(xdut.xin.pgb)={vdd-1.11} v(xdut.xin.xstage.pg)={vdd-1.11} v(xdut.xin.sg)=0.8
-.nodeset v(xdut.xin.xservo.sb)=0.07 v(xdut.xin.xservo.sna)=0.28 v(xdut.xin.xservo.snb)=0.36
-.nodeset v(xdut.xin.xservo.su)=0.02 v(xdut.xin.xservo.sy)={vdd-1.12}
+* operating point, the servo loop seeded
+.include benches/parts/servo_seed.spice

@@ -35,6 +35,7 @@ XGAIN  VDD    0      STAGE1 X      VBN    VBP    lna_gain
 RX     VDD    X      200
 CX     X      0      0.5p
 
+* operating point, the servo loop seeded as in servo_seed.spice
 .nodeset v(xin.pgb)={vdd-1.11} v(xin.xstage.pg)={vdd-1.11} v(xin.sg)=0.8
 .nodeset v(xin.xservo.sb)=0.07 v(xin.xservo.sna)=0.28 v(xin.xservo.snb)=0.36
 .nodeset v(xin.xservo.su)=0.02 v(xin.xservo.sy)={vdd-1.12}

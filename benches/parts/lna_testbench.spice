@@ -33,13 +33,5 @@ V2     RFOUT  0      dc 0 ac 0 portnum 2 z0 50
 .param gain_pin=1
 VGAIN  GAIN   VDD    dc {vdd*(gain_pin-1)}
 
-* Operating point: a first guess for the input stage's servo loop
-* From ngspice's own starting point, Newton's iteration fails after its
-* 100 steps at most points, wandering between the servo's two balances
-* (lna_input), and gmin stepping takes about 280 more. Seeded with the
-* loop's nodes midway over the corners, the PMOS gates referred to VDD,
-* it takes about 25 and reaches the same solution (design notes, 2.16).
-* A nodeset only seeds the first steps.
-.nodeset v(xdut.xin.pgb)={vdd-1.11} v(xdut.xin.xstage.pg)={vdd-1.11} v(xdut.xin.sg)=0.8
-.nodeset v(xdut.xin.xservo.sb)=0.07 v(xdut.xin.xservo.sna)=0.28 v(xdut.xin.xservo.snb)=0.36
-.nodeset v(xdut.xin.xservo.su)=0.02 v(xdut.xin.xservo.sy)={vdd-1.12}
+* operating point, the servo loop seeded
+.include benches/parts/servo_seed.spice

@@ -94,13 +94,5 @@ XFIX   P1     RFIN   DIE_VSSI rf_fixture_return
 XFIXO  P2     RFOUT  DIE_VSSO rf_fixture_return
 XDUT   DIE_VDD DIE_VSS DIE_VSSI DIE_VSSD DIE_VDDO DIE_VSSO DIE_VSSDO RFIN RFOUT IBIAS DIE_VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIE_VDD lna_top
 
-* Operating point: a first guess for the input stage's servo loop
-* From ngspice's own starting point, Newton's iteration fails after its
-* 100 steps at most points, wandering between the servo's two balances
-* (lna_input), and gmin stepping takes about 280 more. Seeded with the
-* loop's nodes midway over the corners, the PMOS gates referred to VDD,
-* it takes about 25 and reaches the same solution (design notes, 2.16).
-* A nodeset only seeds the first steps.
-.nodeset v(xdut.xin.pgb)={vdd-1.11} v(xdut.xin.xstage.pg)={vdd-1.11} v(xdut.xin.sg)=0.8
-.nodeset v(xdut.xin.xservo.sb)=0.07 v(xdut.xin.xservo.sna)=0.28 v(xdut.xin.xservo.snb)=0.36
-.nodeset v(xdut.xin.xservo.su)=0.02 v(xdut.xin.xservo.sy)={vdd-1.12}
+* operating point, the servo loop seeded
+.include benches/parts/servo_seed.spice
