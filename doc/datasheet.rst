@@ -110,7 +110,10 @@ The figures are for the conditions in this table.
    * - Package (section 6)
      - each supply and ground pin and RFOUT through its own bondwire, the
        supplies and RFOUT at 1 nH and the grounds at 0.2 nH (and 0.5 nH
-       for the stability rows), Q of 30
+       for the stability rows), Q of 30. S21, S11, the noise figure and
+       the trim are shown with each ground wire at 0.2 nH, so every ground
+       pin must be bonded with 0.2 nH or less (several wires or a
+       down-bond).
    * - Process corners
      - tt; ss with R and C high, -20 C; ff with R and C low, 85 C; sf, 85 C;
        fs, -20 C (locked in signoff/corners.toml). Crossings of the
@@ -326,8 +329,9 @@ about three codes. The trim therefore reads the ratio R of abs(S21) at
 2.684 GHz to abs(S21) at 2.218 GHz (2.44 GHz times and over 1.1), which
 rises with the code.
 
-1. Measure R at code 0 and at code 31. The target of -0.11 dB must lie
-   between them.
+1. Measure R at code 0 and at code 31. If the target of -0.11 dB does
+   not lie between them, also measure codes 1 and 30, keep the code of
+   the four whose R is nearest the target, and go to step 4.
 2. Bisect on the code for the two neighbours whose R brackets -0.11 dB.
 3. Measure R at one more code on each side of the pair, fit a straight
    line through the four, and keep the code of the pair whose fitted R
@@ -715,8 +719,9 @@ Ground inductance and substrate (``make package-sweep`` of 2026-12-25,
 lna_ai and lna_dac extracted, the other blocks from their schematics).
 Every ground wire is set to the same value, the supply wires stay at
 1 nH, and K and mu are read over 0.1 to 20 GHz at all 32 codes. K and mu
-stay above 1 up to 1.5 nH at tt and 1.1 nH at ff_hot, above the design
-target of 1 nH; at ff_hot, 1.2 nH gives K 0.879 and mu 0.995 at code 31.
+stay above 1 up to 1.5 nH at tt and 1.1 nH at ff_hot, above 1 nH, the
+target for stability alone (the gain and the trim need 0.2 nH, section
+2); at ff_hot, 1.2 nH gives K 0.879 and mu 0.995 at code 31.
 The package testbench at 0.2 nH with the substrate resistances between
 the ground taps at a tenth and ten times their floorplan estimate
 (benches/parts/package.spice) gives:
@@ -1108,6 +1113,8 @@ on G/gm are estimated in design note 3.8.
   instead of its 20 ps, on an earlier circuit, the figure read 0.978 dB
   against 0.969 dB with 20 ps, so about 0.01 dB of the margin is the
   bench's time step (design note 2.12).
+- With every ground wire at 0.5 nH the S21 peak near 2.44 GHz is lost
+  and the trim finds no code that brings it back. This case fails.
 - The package testbench at ss_cold trims to code 28, with exactly the
   three codes in reserve that its row asks for (section 6): the longer
   feedback resistor of design note 1.23 moved the trim codes up by about

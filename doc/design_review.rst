@@ -353,6 +353,13 @@ list them.
      - no design could meet it
      - Open, with the modes: the transmitter drives the die's pad.
      - not built (off-state rows)
+   * - N7
+     - No trim step for an unbracketed target; no stated ground inductance
+       for the tuned response.
+     - misleads users
+     - Datasheet 4.1 step 1 follows the code; grounds 0.2 nH or less
+       (datasheet, README).
+     - documents only
    * - W1
      - A tone on the board's VDD reached RFOUT 0.68 dB down, mainly through
        the ground.
