@@ -127,7 +127,10 @@ row's points. They come from ``signoff run signoff/lna.toml`` in CI
 (``.ci/run``) on a clean clone of these circuits and layouts on
 2026-12-25 (941 s of wall time beside the run of
 signoff/lna_core.toml), which ended in SIGNOFF PASS with its planted
-fault caught. lna_ai and lna_dac are simulated from
+fault caught. The DAC's nsdm and psdm strips over its tap rails were
+widened after that run (section 7); the extracted netlists of lna_ai and
+lna_dac are byte for byte the same with either strip. lna_ai and lna_dac
+are simulated from
 their extracted layout (Magic, capacitance only, section 7), the other
 blocks from their schematics. The model row compares the Verilog-A model
 fitted from block simulations with the whole chain (doc/model.rst).
@@ -288,7 +291,10 @@ and 4.4).
 
 The rows of the drawn core come from ``signoff run
 signoff/lna_core.toml`` in the same CI run, on the extracted lna_ai and
-lna_dac. DRC, LVS and extraction pass on both cells.
+lna_dac. DRC, LVS and extraction pass on both cells. The sign-off's DRC
+does not test nsd.5a and psd.5a (nsdm and psdm round diffusion and tap,
+0.125 um); the layout script checks both on each cell that it draws and
+writes no cell that breaks them.
 
 .. list-table::
    :header-rows: 1
@@ -877,7 +883,9 @@ the mirror image of the other side's.
 The drawn cells are summarised in this table. The figures come from the
 extracted layout (Magic, capacitance only) of these sources, by
 ``make layout`` and then ``signoff run signoff/lna_core.toml --only
-drc,lvs,pex`` on the sources of 2026-12-25 with lna_dac_dummy:
+drc,lvs,pex`` on the sources of 2026-12-25 with lna_dac_dummy, and
+again with the wider implant strips of 2026-12-26, which gave the same
+figures and netlists:
 the size is the cell's bounding box (lna_dac.area_um2 = 14264 um2), the
 wiring capacitance is the pex figure CELL.wiring_fF, and the devices are
 counted in build/signoff/lna_core/netlists/CELL.spice, each finger of

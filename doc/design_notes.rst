@@ -745,6 +745,20 @@ mismatch is unchanged; the samples draw their mismatch device by device,
 and with fewer devices each unit most likely draws other values. That
 cause was not isolated by a run.
 
+3.11 Tap rails of the DAC closer to their implant edge than the rules
+---------------------------------------------------------------------
+In the DAC's unit and dummy cells the VSS and VDD tap rails are 0.41 um
+high, and the psdm and nsdm strips over them were 0.65 um, so the implant
+enclosed each tap by 0.12 um against the 0.125 um of nsd.5a and psd.5a:
+140 short edges of each rule in lna_dac. The sign-off's DRC passed the
+cell, and the kit's KLayout deck as installed here has no rule for this
+enclosure. The strips are now 0.66 um, and the layout script checks both
+rules on every cell it draws (diffusion and tap against nsdm and psdm,
+edges where N+ butts P+ exempt) and writes no cell that breaks them.
+With the 0.66 um strips it finds no fault in lna_dac or lna_ai, and
+``signoff run signoff/lna_core.toml --only drc,lvs,pex,faults`` passed
+with lna_dac's wiring capacitance unchanged at 2926 fF.
+
 4. Supply and package
 =====================
 

@@ -310,6 +310,14 @@ list them.
        7.1), in the package at final test.
      - trim_trials at every corner (100 seeded trials, 95 or more within
        40 MHz)
+   * - L5
+     - The DAC's tap rails sat 0.12 um inside their nsdm and psdm, against
+       the 0.125 um of nsd.5a and psd.5a, which the sign-off's DRC does
+       not test.
+     - breaks the kit's rules
+     - Implant strips 0.125 um round each tap; the layout script writes no
+       cell that breaks either rule (design notes, 3.11).
+     - tests/test_layout_implants.py, make layout in CI
    * - N1
      - A deep n-well does not separate VSSO from VSS at 7 to 20 GHz.
      - risks K in the package

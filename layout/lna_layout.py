@@ -453,9 +453,10 @@ class UnitCell:
         width, height = cls.WIDTH, cls.HEIGHT
         canvas.hline("met1", 0, width, 0, cls.RAIL)
         canvas.hline("met1", 0, width, height, cls.RAIL)
+        tap = 0.41
         for y, implant in ((0, "psdm"), (height, "nsdm")):
-            canvas.hline("tap", 0.2, width - 0.2, y, 0.41)
-            canvas.hline(implant, 0, width, y, 0.65)
+            canvas.hline("tap", 0.2, width - 0.2, y, tap)
+            canvas.hline(implant, 0, width, y, tap + 2 * 0.125)    # nsd.5a and psd.5a: 0.125 um round the tap
             canvas.hline("li", 0.2, width - 0.2, y, 0.17)
             x = 0.45
             while x <= width - 0.45:
@@ -1037,7 +1038,37 @@ def ai_devices():
     }
 
 
+# nsd.5a and psd.5a of the kit's periphery rules: nsdm or psdm encloses its
+# diffusion and tap by 0.125 um, except where N+ butts P+
+IMPLANT_ENCLOSURE = 0.125
+
+
+def implant_faults(layout, cell):
+    """Where nsdm or psdm encloses diffusion or tap by less than the rule.
+
+    Returns each rule's faults as the midpoints (um) of the short diffusion
+    edges, and under "no implant" the centres of diffusion or tap that
+    neither implant covers. An edge where N+ butts P+ is exempt.
+    """
+    region = lambda name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    active = (region("diff") + region("tap")).merged()
+    nsdm, psdm = region("nsdm"), region("psdm")
+    distance = round(IMPLANT_ENCLOSURE / layout.dbu)
+    point = lambda box: (round(box.center().x * layout.dbu, 3), round(box.center().y * layout.dbu, 3))
+    faults = {}
+    for rule, implant, other in (("nsd.5a", nsdm, psdm), ("psd.5a", psdm, nsdm)):
+        inner = active & implant
+        butting = inner.edges() & (active & other).edges()
+        short = implant.enclosing_check(inner, distance).second_edges() - butting
+        faults[rule] = sorted(point(edge.bbox()) for edge in short.each())
+    faults["no implant"] = sorted(point(polygon.bbox()) for polygon in (active - nsdm - psdm).each())
+    return faults
+
+
 def write(layout, top, path):
+    for rule, places in implant_faults(layout, top.cell).items():
+        if places:
+            raise SystemExit(f"{top.cell.name}: {len(places)} faults of {rule}, first at {places[:3]} um")
     options = db.SaveLayoutOptions()
     options.add_cell(top.cell.cell_index())
     layout.write(str(path), options)

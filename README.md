@@ -11,7 +11,7 @@ medband-ailna is a single-ended receive LNA for 2.44 GHz on SKY130 (sky130A, 1.8
 
 ## 1. Results
 
-The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` in CI (`.ci/run`) on a clean clone of these circuits and layouts on 2026-12-25. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
+The table gives every row of the specification with its worst value over the five corners and their supply and temperature points, shortened from `doc/datasheet.rst`. The figures come from `signoff run signoff/lna.toml` in CI (`.ci/run`) on a clean clone of these circuits and layouts on 2026-12-25. The DAC's nsdm and psdm strips over its tap rails were widened after that run; the extracted netlists of lna_ai and lna_dac are byte for byte the same with either strip. Every row is judged with lna_ai and lna_dac simulated from their extracted layout (Magic, capacitance only) and the other blocks from their schematics.
 
 | Row | Condition | Limit | Worst | At |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The table gives every row of the specification with its worst value over the fiv
 | Peak offset under mismatch | 12 samples | 40 MHz max | 17.1 MHz | tt |
 | Model against transistors, peak S21 | tt | 1 dB max | 0.140 dB | tt |
 
-Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows. In the package, with each supply, ground and RF pin through its own bondwire, K, mu and abs(S22) hold to 20 GHz at every code with every ground wire at 0.2 nH and at 0.5 nH (worst K 1.39 at sf_hot, 0.5 nH), and, with every ground pin bonded with 0.2 nH or less, since the tuned response fails with 0.5 nH, S21, S11, NF, peak offset, codes to spare (three at ss_cold, the row's limit), the ring ratio and the rejection of a 1 V tone on the board's VDD and VDDO (at least 26.7 and 25.1 dB down against 20) are met at every corner; mu and abs(Delta) hold at every code, the ring ratio under mismatch and a settled compression reading too. `make package-sweep` keeps K and mu above 1 up to 1.5 nH of ground wire at tt and 1.1 nH at ff_hot. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.92 dB at fs_cold), the DAC's smallest step under mismatch (0.75 of a step) and the AI's ringing, and catches both planted faults. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item. The modes' rows of the project are met in the same run: with EN low the IP draws 0.075 uA at tt and 2.94 uA at ff_hot, and wakes within 1.13 us; GAIN low lowers S21 by 11.6 dB at tt with an input P1dB of -14.8 dBm, NF 12.5 dB or less, S11 -10.8 dB or better and K and mu above 1 at every code and corner; the trim that a tester reads puts the peak within 40 MHz in 99 or more of 100 seeded trials at every corner. The shared pad (the off LNA under a transmitter on RFIN) and the model's modes are not built yet. CI took 103.4 CPU-minutes and 949 s of wall time on a clean clone (`doc/design_notes.rst`, 2.15, 2.16 and 3.10).
+Every row is met, and both configurations end in SIGNOFF PASS. The same run meets the project's own rows. In the package, with each supply, ground and RF pin through its own bondwire, K, mu and abs(S22) hold to 20 GHz at every code with every ground wire at 0.2 nH and at 0.5 nH (worst K 1.39 at sf_hot, 0.5 nH), and, with every ground pin bonded with 0.2 nH or less, since the tuned response fails with 0.5 nH, S21, S11, NF, peak offset, codes to spare (three at ss_cold, the row's limit), the ring ratio and the rejection of a 1 V tone on the board's VDD and VDDO (at least 26.7 and 25.1 dB down against 20) are met at every corner; mu and abs(Delta) hold at every code, the ring ratio under mismatch and a settled compression reading too. `make package-sweep` keeps K and mu above 1 up to 1.5 nH of ground wire at tt and 1.1 nH at ff_hot. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction of lna_ai and lna_dac, the AI's gain at X within 1 dB to 150 mV peak (0.92 dB at fs_cold), the DAC's smallest step under mismatch (0.75 of a step) and the AI's ringing, and catches both planted faults. Its DRC does not test nsd.5a and psd.5a (nsdm and psdm round diffusion and tap); `make layout` checks both and writes no cell that breaks them. The planted slip in lna_top is caught by the model row. The model and its records are in `doc/model.rst`, the crossings of passives against transistors in `doc/crossings.rst`. `signoff/pending` holds no open item. The modes' rows of the project are met in the same run: with EN low the IP draws 0.075 uA at tt and 2.94 uA at ff_hot, and wakes within 1.13 us; GAIN low lowers S21 by 11.6 dB at tt with an input P1dB of -14.8 dBm, NF 12.5 dB or less, S11 -10.8 dB or better and K and mu above 1 at every code and corner; the trim that a tester reads puts the peak within 40 MHz in 99 or more of 100 seeded trials at every corner. The shared pad (the off LNA under a transmitter on RFIN) and the model's modes are not built yet. CI took 103.4 CPU-minutes and 949 s of wall time on a clean clone (`doc/design_notes.rst`, 2.15, 2.16 and 3.10).
 
 ## 2. Pins
 
